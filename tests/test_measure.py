@@ -1,0 +1,176 @@
+"""Known-answer tests of the measurement code."""
+
+import unittest
+from pathlib import Path
+
+from mtmeas.ber import bit_errors
+from mtmeas.offset import decision_offset, trip_point
+from mtmeas.prbs import prbs7
+from mtmeas.span import span
+from mtmeas.swing import swing
+from mtmeas.waveform import MeasurementError, mean_between, read_table
+
+CASES = Path(__file__).parent / "cases"
+BIT = 1 / 622e6
+VDD = 1.2
+
+
+def cmos_waveform(bits, start, bit_time, delay, edge=50e-12, high=VDD, points_per_bit=8):
+    """A received data waveform: bits from start + delay, with linear edges."""
+    times, volts = [0.0], [0.0]
+    level = 0.0
+    for index, bit in enumerate(bits + [0, 0, 0, 0, 0]):
+        edge_start = start + delay + index * bit_time
+        target = high if bit else 0.0
+        if target != level:
+            times += [edge_start, edge_start + edge]
+            volts += [level, target]
+            level = target
+        for step in range(1, points_per_bit):
+            times.append(edge_start + edge + step * (bit_time - 2 * edge) / points_per_bit)
+            volts.append(level)
+    return times, volts
+
+
+class Prbs(unittest.TestCase):
+    def test_period_and_balance(self):
+        bits = prbs7(254)
+        self.assertEqual(bits[:127], bits[127:])
+        self.assertEqual(sum(bits[:127]), 64)
+
+    def test_seed_and_recurrence(self):
+        bits = prbs7(40)
+        self.assertEqual(bits[:7], [1] * 7)
+        self.assertEqual(bits[7:13], [0] * 6)
+        for n in range(7, 40):
+            self.assertEqual(bits[n], bits[n - 7] ^ bits[n - 6])
+
+    def test_zero_seed_refused(self):
+        with self.assertRaises(ValueError):
+            prbs7(8, seed=0)
+
+
+class BitErrors(unittest.TestCase):
+    sent = prbs7(32)
+
+    def test_clean_link_with_latency(self):
+        times, volts = cmos_waveform(self.sent, 10e-9, BIT, 0.37 * BIT)
+        errors, latency = bit_errors(times, volts, self.sent, 10e-9, BIT, VDD / 2)
+        self.assertEqual(errors, 0)
+        self.assertAlmostEqual(latency / BIT, 0.37, delta=0.2)
+
+    def test_long_latency(self):
+        times, volts = cmos_waveform(self.sent, 10e-9, BIT, 1.8 * BIT)
+        errors, latency = bit_errors(times, volts, self.sent, 10e-9, BIT, VDD / 2)
+        self.assertEqual(errors, 0)
+        self.assertAlmostEqual(latency / BIT, 1.8, delta=0.2)
+
+    def test_flipped_bits_are_counted(self):
+        received = list(self.sent)
+        for index in (3, 11, 20):
+            received[index] ^= 1
+        times, volts = cmos_waveform(received, 10e-9, BIT, 0.5 * BIT)
+        errors, _ = bit_errors(times, volts, self.sent, 10e-9, BIT, VDD / 2)
+        self.assertEqual(errors, 3)
+
+    def test_inverted_data_fails(self):
+        times, volts = cmos_waveform([1 - bit for bit in self.sent], 10e-9, BIT, 0.5 * BIT)
+        errors, _ = bit_errors(times, volts, self.sent, 10e-9, BIT, VDD / 2)
+        self.assertGreaterEqual(errors, 8)
+
+    def test_half_rate_fails(self):
+        times, volts = cmos_waveform(self.sent, 10e-9, 2 * BIT, 0.5 * BIT)
+        errors, _ = bit_errors(times, volts, self.sent, 10e-9, BIT, VDD / 2)
+        self.assertGreaterEqual(errors, 5)
+
+    def test_stuck_low_counts_every_one(self):
+        times, volts = [0.0, 200e-9], [0.0, 0.0]
+        errors, _ = bit_errors(times, volts, self.sent, 10e-9, BIT, VDD / 2)
+        self.assertEqual(errors, sum(self.sent))
+
+    def test_short_record_fails(self):
+        times, volts = cmos_waveform(self.sent[:10], 10e-9, BIT, 0.5 * BIT)
+        with self.assertRaises(MeasurementError):
+            bit_errors(times, volts, self.sent, 10e-9, BIT, VDD / 2)
+
+
+class Tables(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasurementError):
+            read_table(CASES / "no_such_table.txt")
+
+    def test_garbled_files_fail(self):
+        for name in ("garbled_table.txt", "word_table.txt", "headless_table.txt"):
+            with self.subTest(name=name), self.assertRaises(MeasurementError):
+                read_table(CASES / name)
+
+    def test_mean_of_ramp(self):
+        self.assertAlmostEqual(mean_between([0.0, 1.0], [0.0, 2.0], 0.25, 0.75), 1.0)
+
+
+class Offsets(unittest.TestCase):
+    currents = [i * 1e-6 for i in range(-20, 21)]
+    differential = [0.004 + 1000 * i for i in currents]
+
+    def data(self, flip_at, rising=True):
+        return [(VDD if (i > flip_at) == rising else 0.0) for i in self.currents]
+
+    def test_trip_on_rising_and_falling_data(self):
+        for rising in (True, False):
+            with self.subTest(rising=rising):
+                trip = trip_point(self.currents, self.differential, self.data(5.5e-6, rising), VDD / 2)
+                self.assertAlmostEqual(trip, 0.004 + 1000 * 5.5e-6, delta=1e-4)
+
+    def test_offset_sign(self):
+        self.assertAlmostEqual(decision_offset(0.010, 0.004), 0.006)
+        self.assertAlmostEqual(decision_offset(0.004, 0.010), -0.006)
+
+    def test_no_crossing_fails(self):
+        with self.assertRaises(MeasurementError):
+            trip_point(self.currents, self.differential, [0.0] * len(self.currents), VDD / 2)
+
+    def test_two_crossings_fail(self):
+        data = self.data(5.5e-6)
+        data[2] = VDD
+        with self.assertRaises(MeasurementError):
+            trip_point(self.currents, self.differential, data, VDD / 2)
+
+    def test_length_mismatch_fails(self):
+        with self.assertRaises(MeasurementError):
+            trip_point(self.currents, self.differential[:-1], self.data(0.0), VDD / 2)
+
+
+class Swing(unittest.TestCase):
+    times = [0.0, 1e-9, 1.08e-9, 3e-9, 3.08e-9, 5e-9]
+
+    def test_positive_and_negative(self):
+        for height in (0.120, -0.120):
+            with self.subTest(height=height):
+                volts = [-0.05, -0.05, -0.05 + height, -0.05 + height, -0.05, -0.05]
+                measured = swing(self.times, volts, (0.1e-9, 0.9e-9), (1.5e-9, 2.9e-9), (3.5e-9, 4.9e-9))
+                self.assertAlmostEqual(measured, height, delta=1e-6)
+
+    def test_missing_window_fails(self):
+        with self.assertRaises(MeasurementError):
+            swing(self.times, [0.0] * 6, (0.1e-9, 0.9e-9), None, (3.5e-9, 4.9e-9))
+
+    def test_window_outside_record_fails(self):
+        with self.assertRaises(MeasurementError):
+            swing(self.times, [0.0] * 6, (0.1e-9, 0.9e-9), (1.5e-9, 2.9e-9), (3.5e-9, 9e-9))
+
+
+class Span(unittest.TestCase):
+    def test_smaller_side_in_both_orders(self):
+        self.assertAlmostEqual(span({0: -0.320, 32: 0.0, 63: 0.410}), 0.320)
+        self.assertAlmostEqual(span({0: -0.410, 32: 0.0, 63: 0.320}), 0.320)
+
+    def test_backwards_dac_is_negative(self):
+        self.assertLess(span({0: 0.350, 32: 0.0, 63: -0.350}), 0)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(MeasurementError):
+            span({0: -0.3, 63: 0.3})
+
+
+if __name__ == "__main__":
+    unittest.main()
