@@ -1,6 +1,7 @@
 """Bit errors of a received CMOS waveform against the PRBS7 that was sent."""
 
 import argparse
+import os
 import sys
 
 from .prbs import prbs7
@@ -45,19 +46,43 @@ def bit_errors(times, volts, sent, start, bit_time, threshold, max_latency_bits=
     return fewest, bit_time * centre / LATENCY_STEPS_PER_BIT
 
 
+def first_rise(times, values, level):
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if v0 < level <= v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise MeasurementError("the envelope never rises, so the pattern start is unknown")
+
+
+def measure(path, rate, vdd, bits=32, data="v(data)", envelope="v(envelope)"):
+    """(errors, latency) of a link run's table; the pattern starts where the envelope rises through 0.5."""
+    table = read_table(path)
+    times = column(table, "time")
+    start = first_rise(times, column(table, envelope), 0.5)
+    return bit_errors(times, column(table, data), prbs7(bits), start, 1 / rate, vdd / 2)
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasurementError(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"{name} = {value!r} is not a number") from None
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="bit errors of a link run")
-    parser.add_argument("table", help="wrdata file with time and the data column")
-    parser.add_argument("--column", default="v(data)")
-    parser.add_argument("--start", type=float, required=True, help="start of the first bit at the source, s")
-    parser.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
+    parser = argparse.ArgumentParser(description="bit errors of a link run, from the run's own folder and settings")
+    parser.add_argument("--table", default="link_data.txt", help="wrdata file in the run folder")
     parser.add_argument("--bits", type=int, default=32)
-    parser.add_argument("--vdd", type=float, required=True)
     args = parser.parse_args(argv)
     try:
-        table = read_table(args.table)
-        times, volts = column(table, "time"), column(table, args.column)
-        errors, latency = bit_errors(times, volts, prbs7(args.bits), args.start, 1 / args.rate, args.vdd / 2)
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        rate = setting("SIGNOFF_RATE_MBPS") * 1e6
+        vdd = setting("SIGNOFF_VDD")
+        errors, latency = measure(os.path.join(folder, args.table), rate, vdd, args.bits)
     except MeasurementError as error:
         print(f"bit errors not measured: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,8 @@
 // Each bit gets four clock cycles, and the slicer is sampled two cycles after
 // every code change.
 
+`timescale 1ns / 1ps
+
 module mt_cal (
     input  logic       clk,
     input  logic       rst_n,

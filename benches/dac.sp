@@ -1,0 +1,31 @@
+mirrortrim dac: slicer-input differential at codes 0, 32 and 63, carrier off
+.include $ROOT/spice/mt_frontend.spice
+.include $ROOT/spice/mt_core.spice
+.include $ROOT/spice/mirrortrim.spice
+.include $ROOT/benches/static_code.spice
+
+.param trim_code = 32
+
+vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+rsource rf_in 0 50
+
+xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
+xcode code5 code4 code3 code2 code1 code0 round vdd_logic 0 mt_static_code code={trim_code} round_on=0
+xload data vdd_logic 0 mt_data_load
+
+.option method=gear reltol=1e-4
+.control
+op
+let level_code32 = (v(xdut.out_p) - v(xdut.out_n)) * 1e3
+alterparam trim_code = 0
+reset
+op
+let level_code0 = (v(xdut.out_p) - v(xdut.out_n)) * 1e3
+alterparam trim_code = 63
+reset
+op
+let level_code63 = (v(xdut.out_p) - v(xdut.out_n)) * 1e3
+print level_code0 level_code32 level_code63
+.endc
+.end

@@ -1,0 +1,54 @@
+mirrortrim link: power-up, calibration, then PRBS7 on the 60 GHz carrier
+.include $ROOT/spice/mt_frontend.spice
+.include $ROOT/spice/mt_core.spice
+.include $ROOT/spice/mirrortrim.spice
+.include $ROOT/benches/logic_harness.spice
+.include $ROOT/benches/prbs7_envelope.inc
+
+.param ramp = 10n
+.param t0 = 900n
+.param tbit = {1u / rate_mbps}
+.param tedge = 80p
+.param tstop = {t0 + 36 * tbit}
+.param carrier_amplitude = {35.6m * pow(10, (pin_dbm + 25) / 20)}
+.param level_strap = 2
+
+* supplies: the IP's own, and one for the bench's kit cells
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd 0.5
+vsupply_logic supply_logic 0 pwl(0 0 {ramp} {vdd})
+rsupply_logic supply_logic vdd_logic 0.5
+
+* reset released at the end of the supply ramp; 50 MHz clock
+vrstn rstn_ideal 0 pwl(0 0 {ramp} 0 {ramp + 100p} {vdd})
+rrstn rstn_ideal rstn_source 100
+vclk clk_ideal 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clk_ideal clk_source 100
+vlevel1 level1_source 0 {vdd * floor(level_strap / 2)}
+vlevel0 level0_source 0 {vdd * (level_strap - 2 * floor(level_strap / 2))}
+vsample sample_ideal 0 pulse(0 {vdd} {t0 + tbit / 2} 50p 50p {tbit / 2 - 50p} {tbit})
+rsample sample_ideal sample_source 100
+
+* 60 GHz source of 50 ohm, held off while mute is high
+bemf emf 0 v = {carrier_amplitude} * v(envelope) * (1 - min(max(v(mute) / {vdd}, 0), 1)) * sin(2 * pi * 60g * (time - {t0}))
+rsource emf rf_in 50
+
+xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
+xlogic clk_source rstn_source level1_source level0_source sample_source
++ bias_ok data code5 code4 code3 code2 code1 code0 round mute done vdd_logic 0 mt_logic_harness
+
+* IP supply power while data is received
+bpower power 0 v = -i(vsupply) * {vdd} * 1000
+.meas tran power_mw avg v(power) from={t0} to={tstop}
+
+.option method=trap reltol=1e-4 trtol=0.3
+.tran 20p {tstop} 0 20p uic
+.control
+save v(data) v(done) v(mute) v(envelope) v(power)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata link_data.txt v(data) v(envelope)
+.endc
+.end

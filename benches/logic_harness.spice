@@ -1,0 +1,39 @@
+* mt_logic_harness: mt_cal in d_cosim, with its ports driven and loaded through kit cells
+
+.subckt mt_logic_harness clk_source rstn_source level1_source level0_source sample_source
++ bias_ok data code5 code4 code3 code2 code1 code0 round mute done vdd vss
+
+* input buffers
+xclk_buffer clk clk_source vdd vss sg13g2_buf_1
+xrstn_buffer rstn rstn_source vdd vss sg13g2_buf_1
+xlevel1_buffer level1 level1_source vdd vss sg13g2_buf_1
+xlevel0_buffer level0 level0_source vdd vss sg13g2_buf_1
+xbias_buffer bias_ok_logic bias_ok vdd vss sg13g2_buf_1
+xdata_buffer slicer_logic data vdd vss sg13g2_buf_1
+
+* data load: a kit flip-flop sampled by the bench
+xsample_buffer sample sample_source vdd vss sg13g2_buf_1
+xdata_flop data_q data_qn sample data vdd vdd vss sg13g2_dfrbp_1
+
+* calibration logic
+ato_logic [clk rstn bias_ok_logic slicer_logic level1 level0]
++ [clk_d rstn_d bias_ok_d slicer_d level1_d level0_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+acalibration [clk_d rstn_d bias_ok_d slicer_d level1_d level0_d]
++ [mute_d done_d code5_d code4_d code3_d code2_d code1_d code0_d round_d] mt_cal_cosim
+.model mt_cal_cosim d_cosim simulation="$ROOT/build/mt_cal_cosim.so"
+afrom_logic [mute_d done_d code5_d code4_d code3_d code2_d code1_d code0_d round_d]
++ [mute_l done_l code5_l code4_l code3_l code2_l code1_l code0_l round_l] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
+
+* output drivers
+xmute_driver mute mute_l vdd vss sg13g2_buf_1
+xdone_driver done done_l vdd vss sg13g2_buf_1
+xcode5_driver code5 code5_l vdd vss sg13g2_buf_1
+xcode4_driver code4 code4_l vdd vss sg13g2_buf_1
+xcode3_driver code3 code3_l vdd vss sg13g2_buf_1
+xcode2_driver code2 code2_l vdd vss sg13g2_buf_1
+xcode1_driver code1 code1_l vdd vss sg13g2_buf_1
+xcode0_driver code0 code0_l vdd vss sg13g2_buf_1
+xround_driver round round_l vdd vss sg13g2_buf_1
+.ends mt_logic_harness

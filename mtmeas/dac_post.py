@@ -1,0 +1,39 @@
+"""Prints span_mv from the levels that a dac run printed."""
+
+import os
+import re
+import sys
+
+from .span import span
+from .waveform import MeasurementError
+
+
+def levels_from_log(text):
+    levels = {}
+    for code, value in re.findall(r"^\s*level_code(\d+)\s*=\s*(\S+)", text, re.M):
+        try:
+            levels[int(code)] = float(value)
+        except ValueError:
+            raise MeasurementError(f"level_code{code} = {value} is not a number") from None
+    return levels
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        path = os.path.join(folder, "run.log")
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: no such file")
+        with open(path) as log:
+            value = span(levels_from_log(log.read()))
+    except MeasurementError as error:
+        print(f"span not measured: {error}", file=sys.stderr)
+        return 1
+    print(f"span_mv = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

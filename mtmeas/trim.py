@@ -1,0 +1,213 @@
+"""One mismatch sample of the trim: calibration at level 0, then decision offsets.
+
+The calibration runs the real logic in d_cosim with the carrier off. In the same
+ngspice session, which keeps the sample's mismatch, kit muxes then hand the code
+inputs to bench sources, and .dc sweeps of a current between stage 1's load nodes
+find the slicer's trip point at the held code and at mid code. When the sample
+sits at one end of the temperature range, the held code is also swept at the
+other end, because a trim made cold must still hold hot.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .offset import decision_offset, trip_point
+from .waveform import MeasurementError, column, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMIT_MV = 12.0
+OTHER_END = {0.0: 85.0, 85.0: 0.0}
+STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+COARSE_UA = (-120.0, 120.0, 1.0)
+FINE_HALF_UA = 1.5
+FINE_STEP_UA = 0.01
+
+SWEEP = """
+* {name}: code {code} at {temp} C
+{codes}
+option temp = {temp}
+dc itrip {coarse_low}u {coarse_high}u {coarse_step}u
+let differential = v(xdut.out_p) - v(xdut.out_n)
+wrdata {name}_coarse.txt differential v(data)
+meas dc {name}_trip when v(data)={half} cross=1
+let {name}_low = {name}_trip - {fine_half}u
+let {name}_high = {name}_trip + {fine_half}u
+dc itrip $&{name}_low $&{name}_high {fine_step}u
+let differential = v(xdut.out_p) - v(xdut.out_n)
+wrdata {name}_fine.txt differential v(data)
+"""
+
+
+def deck(vdd, tstop_ns=1300):
+    code_sources = "\n".join(f"vheld{bit} held{bit}_source 0 0" for bit in range(6))
+    muxes = "\n".join(f"xmux{bit} code{bit} code{bit}_logic held{bit}_buffered select vdd_logic 0 sg13g2_mux2_1\n"
+                      f"xheld{bit} held{bit}_buffered held{bit}_source vdd_logic 0 sg13g2_buf_1" for bit in range(6))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return f"""mirrortrim trim: calibration at level 0, then trip-point sweeps
+.include {header}
+.include {netlist}
+.include {STANDARD_CELLS}
+.include {ROOT}/spice/mt_frontend.spice
+.include {ROOT}/spice/mt_core.spice
+.include {ROOT}/spice/mirrortrim.spice
+.include {ROOT}/benches/logic_harness.spice
+
+.param ramp = 10n
+
+vsupply supply 0 pwl(0 0 {{ramp}} {vdd})
+rsupply supply vdd 0.5
+vsupply_logic supply_logic 0 pwl(0 0 {{ramp}} {vdd})
+rsupply_logic supply_logic vdd_logic 0.5
+
+vrstn rstn_ideal 0 pwl(0 0 {{ramp}} 0 {{ramp + 100p}} {vdd})
+rrstn rstn_ideal rstn_source 100
+vclk clk_ideal 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clk_ideal clk_source 100
+vlevel1 level1_source 0 0
+vlevel0 level0_source 0 0
+vsample sample_source 0 0
+rsource rf_in 0 50
+
+* The code reaches the DAC through kit muxes: from the logic while it calibrates,
+* from bench sources during the sweeps, when d_cosim is back in reset.
+vselect select 0 0
+{code_sources}
+vheldround heldround_source 0 0
+{muxes}
+xmuxround round round_logic heldround_buffered select vdd_logic 0 sg13g2_mux2_1
+xheldround heldround_buffered heldround_source vdd_logic 0 sg13g2_buf_1
+
+* Trip current between stage 1's load nodes; positive raises out_p - out_n
+itrip xdut.xcore.trim_n xdut.xcore.trim_p dc 0
+
+xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
+xlogic clk_source rstn_source level1_source level0_source sample_source
++ bias_ok data code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic round_logic
++ mute done vdd_logic 0 mt_logic_harness
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(done) v(code5_logic) v(code4_logic) v(code3_logic) v(code2_logic) v(code1_logic) v(code0_logic) v(round_logic) v(data) v(xdut.out_p) v(xdut.out_n)
+tran 50p {tstop_ns}n 0 50p uic
+wrdata calibration.txt v(done) v(code5_logic) v(code4_logic) v(code3_logic) v(code2_logic) v(code1_logic) v(code0_logic) v(round_logic)
+.endc
+.end
+"""
+
+
+def held_bits(vdd):
+    """Control lines that read the held code off the end of the calibration."""
+    lines = ["let last = length(time) - 1"]
+    for bit in range(6):
+        lines.append(f"let held{bit} = v(code{bit}_logic)[last] > {vdd / 2}")
+    lines.append("let held_round = v(round_logic)[last] > " + str(vdd / 2))
+    lines.append("let held_done = v(done)[last] > " + str(vdd / 2))
+    lines.append("let held_code = " + " + ".join(f"{1 << bit} * held{bit}" for bit in range(6)))
+    lines.append("print held_code held_round held_done")
+    return "\n".join(lines)
+
+
+def sweep(name, code, vdd, temp):
+    if code == "held":
+        codes = "\n".join(f"let source{bit} = held{bit} * {vdd}\nalter vheld{bit} dc = $&source{bit}" for bit in range(6))
+    else:
+        codes = "\n".join(f"alter vheld{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6))
+    return SWEEP.format(name=name, code=code, codes=codes, temp=temp, half=vdd / 2,
+                        coarse_low=COARSE_UA[0], coarse_high=COARSE_UA[1], coarse_step=COARSE_UA[2],
+                        fine_half=FINE_HALF_UA, fine_step=FINE_STEP_UA)
+
+
+def session(vdd, temp):
+    """The whole deck: calibration, then sweeps at the held code, mid code and the other end."""
+    plan = [("held", "held", temp), ("mid", 32, temp)]
+    if temp in OTHER_END:
+        plan.append(("held_other_end", "held", OTHER_END[temp]))
+    commands = [held_bits(vdd), f"alter vselect dc = {vdd}", "alter vheldround dc = 0"]
+    commands += [sweep(name, code, vdd, at) for name, code, at in plan]
+    head, tail = deck(vdd).split(".endc", 1)
+    return head + "\n".join(commands) + "\n.endc" + tail, [name for name, _, _ in plan]
+
+
+def run_ngspice(folder, text):
+    path = folder / "trim.sp"
+    path.write_text(text)
+    log = folder / "trim.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    words = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}; see {log}")
+    for line in words.splitlines():
+        if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
+            raise MeasurementError(f"ngspice: {line.strip()} (see {log})")
+    return words
+
+
+def held_code(folder, vdd):
+    table = read_table(folder / "calibration.txt")
+    if column(table, "v(done)")[-1] < vdd / 2:
+        raise MeasurementError("done never rose, so no code was held")
+    if column(table, "v(round_logic)")[-1] > vdd / 2:
+        raise MeasurementError("the rounding unit is still on after done")
+    return sum(int(column(table, f"v(code{bit}_logic)")[-1] > vdd / 2) << bit for bit in range(6))
+
+
+def first_column(table):
+    return next(iter(table.values()))
+
+
+def offset_of(folder, name, vdd):
+    """Differential at zero trip current, from the coarse sweep, less the trip point from the fine one."""
+    coarse = read_table(folder / f"{name}_coarse.txt")
+    currents = first_column(coarse)
+    zero = min(range(len(currents)), key=lambda index: abs(currents[index]))
+    if abs(currents[zero]) > 1e-12:
+        raise MeasurementError(f"sweep {name} has no point at zero current")
+    fine = read_table(folder / f"{name}_fine.txt")
+    trip = trip_point(first_column(fine), column(fine, "differential"), column(fine, "v(data)"), vdd / 2)
+    return decision_offset(column(coarse, "differential")[zero], trip)
+
+
+def measure(folder, vdd, temp):
+    text, names = session(vdd, temp)
+    run_ngspice(folder, text)
+    results = {"code": held_code(folder, vdd)}
+    for name in names:
+        results[name] = offset_of(folder, name, vdd) * 1e3
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trim of one mismatch sample")
+    parser.parse_args(argv)
+    try:
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            if not os.environ.get(name):
+                raise MeasurementError(f"{name} is not set")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        results = measure(folder, vdd, temp)
+    except (MeasurementError, ValueError) as error:
+        print(f"trim not measured: {error}", file=sys.stderr)
+        return 1
+    residual = abs(results["held"])
+    print(f"code_held = {results['code']}")
+    print(f"offset_before_mv = {results['mid']:.3f}")
+    print(f"residual_mv = {residual:.3f}")
+    print(f"within_12mv = {int(residual <= LIMIT_MV)}")
+    if "held_other_end" in results:
+        drifted = abs(results["held_other_end"])
+        print(f"residual_other_end_mv = {drifted:.3f}")
+        print(f"within_12mv_other_end = {int(drifted <= LIMIT_MV)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
