@@ -1,5 +1,7 @@
 // One input and one output vector for d_cosim, whose Verilator shim reorders separate ports.
 
+`timescale 1ns / 1ps
+
 module mt_cal_cosim (
     input  logic [5:0] pins_in,
     output logic [8:0] pins_out
