@@ -1,0 +1,346 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=ibias_p}
+C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=ibias_n}
+C {devices/iopin.sym} -200 -140 0 0 {name=p3 lab=ibias_1}
+C {devices/iopin.sym} -200 -110 0 0 {name=p4 lab=ibias_2}
+C {devices/iopin.sym} -200 -80 0 0 {name=p5 lab=ibias_dac}
+C {devices/iopin.sym} -200 -50 0 0 {name=p6 lab=ibias_s}
+C {devices/opin.sym} -200 -20 0 0 {name=p7 lab=bias_ok}
+C {devices/iopin.sym} -200 10 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -200 40 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1[1:0]
+w=4u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=nb}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {diode, 2 units of 10 uA, long L for low Vth} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MN2[7:0]
+w=4u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 lab=pb}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=nb}
+C {devices/lab_pin.sym} 440 30 0 0 {name=l7 lab=nr}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l8 lab=vss}
+T {K = 4 against MN1} 380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RS
+w=1e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 lab=nr}
+C {devices/lab_pin.sym} 840 30 0 0 {name=l10 lab=vss}
+T {sets 20 uA, gm = 2/RS} 800 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MP3[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 1280 30 0 0 {name=l11 lab=nb}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l12 lab=pb}
+C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l14 lab=vdd}
+T {mirror 1:1} 1220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP4[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 1700 30 0 0 {name=l15 lab=pb}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l16 lab=pb}
+C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1700 0 0 0 {name=l18 lab=vdd}
+T {diode, 2 units of 10 uA} 1640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MS1
+w=0.5u l=2u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l19 lab=su}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l22 lab=vdd}
+T {weak pull-up, under 1 uA} 2060 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MS2[1:0]
+w=4u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l23 lab=su}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l24 lab=nb}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l26 lab=vss}
+T {releases start-up once nb is up} -40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=MS3
+w=4u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 440 230 0 0 {name=l27 lab=pb}
+C {devices/lab_pin.sym} 400 260 0 0 {name=l28 lab=su}
+C {devices/lab_pin.sym} 440 290 0 0 {name=l29 lab=nb}
+C {devices/lab_pin.sym} 440 260 0 0 {name=l30 lab=vss}
+T {injects into nb while su is high} 380 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=MPP[4:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 860 290 0 0 {name=l31 lab=ibias_p}
+C {devices/lab_pin.sym} 820 260 0 0 {name=l32 lab=pb}
+C {devices/lab_pin.sym} 860 230 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 860 260 0 0 {name=l34 lab=vdd}
+T {5 units, 50 uA, saturated at 0.2 V Vsd} 800 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=MPN[4:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 1280 290 0 0 {name=l35 lab=ibias_n}
+C {devices/lab_pin.sym} 1240 260 0 0 {name=l36 lab=pb}
+C {devices/lab_pin.sym} 1280 230 0 0 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l38 lab=vdd}
+T {5 units, 50 uA, saturated at 0.2 V Vsd} 1220 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MP1[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 1700 290 0 0 {name=l39 lab=ibias_1}
+C {devices/lab_pin.sym} 1660 260 0 0 {name=l40 lab=pb}
+C {devices/lab_pin.sym} 1700 230 0 0 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 1700 260 0 0 {name=l42 lab=vdd}
+T {20 uA} 1640 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=MP2[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 2120 290 0 0 {name=l43 lab=ibias_2}
+C {devices/lab_pin.sym} 2080 260 0 0 {name=l44 lab=pb}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 2120 260 0 0 {name=l46 lab=vdd}
+T {20 uA} 2060 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPS[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l47 lab=ibias_s}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l48 lab=pb}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l50 lab=vdd}
+T {20 uA} -40 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MPC
+w=4u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 440 550 0 0 {name=l51 lab=vc}
+C {devices/lab_pin.sym} 400 520 0 0 {name=l52 lab=pb}
+C {devices/lab_pin.sym} 440 490 0 0 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 440 520 0 0 {name=l54 lab=vdd}
+T {about 4 uA into Q1, slew of vc} 380 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 840 520 0 0 {name=Q1
+model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 860 490 0 0 {name=l55 lab=vc}
+C {devices/lab_pin.sym} 820 520 0 0 {name=l56 lab=vb}
+C {devices/lab_pin.sym} 860 550 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 860 520 0 0 {name=l58 lab=vss}
+T {CTAT reference} 800 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 520 0 0 {name=RV
+w=0.5e-6 l=140e-6 model=rppd body=vss spiceprefix=X b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1260 490 0 0 {name=l59 lab=vb}
+C {devices/lab_pin.sym} 1260 550 0 0 {name=l60 lab=vss}
+T {Vbe/RV, about 10 uA} 1220 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MPRE
+w=1u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 1700 490 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1660 520 0 0 {name=l62 lab=su}
+C {devices/lab_pin.sym} 1700 550 0 0 {name=l63 lab=vc}
+C {devices/lab_pin.sym} 1700 520 0 0 {name=l64 lab=vss}
+T {precharges vc during start-up} 1640 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=MG
+w=4u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 2120 490 0 0 {name=l65 lab=vd}
+C {devices/lab_pin.sym} 2080 520 0 0 {name=l66 lab=vc}
+C {devices/lab_pin.sym} 2120 550 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 2120 520 0 0 {name=l68 lab=vss}
+T {second stage, gm R kept low for stability} 2060 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MD[3:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l69 lab=vd}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l70 lab=vd}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l72 lab=vdd}
+T {4:1 over MO, lowers loop gain} -40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=MO
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 440 810 0 0 {name=l73 lab=vb}
+C {devices/lab_pin.sym} 400 780 0 0 {name=l74 lab=vd}
+C {devices/lab_pin.sym} 440 750 0 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 440 780 0 0 {name=l76 lab=vdd}
+T {drives RV} 380 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 780 0 0 {name=CC
+model=cap_cmim spiceprefix=X w=22e-6 l=22e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 840 750 0 0 {name=l77 lab=vc}
+C {devices/lab_pin.sym} 840 810 0 0 {name=l78 lab=vss}
+T {dominant pole of the Vbe loop} 800 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=MB[4:0]
+w=0.5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 1280 810 0 0 {name=l79 lab=nd}
+C {devices/lab_pin.sym} 1240 780 0 0 {name=l80 lab=pb}
+C {devices/lab_pin.sym} 1280 750 0 0 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 1280 780 0 0 {name=l82 lab=vdd}
+T {beta share, 1 uA each, count sets the TC} 1220 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=MV[10:0]
+w=0.5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 1700 810 0 0 {name=l83 lab=nd}
+C {devices/lab_pin.sym} 1660 780 0 0 {name=l84 lab=vd}
+C {devices/lab_pin.sym} 1700 750 0 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1700 780 0 0 {name=l86 lab=vdd}
+T {Vbe share, 1 uA each, count sets the TC} 1640 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=MSUM[1:0]
+w=4u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 2120 750 0 0 {name=l87 lab=nd}
+C {devices/lab_pin.sym} 2080 780 0 0 {name=l88 lab=nd}
+C {devices/lab_pin.sym} 2120 810 0 0 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 2120 780 0 0 {name=l90 lab=vss}
+T {sum diode, 2:1 onto MDAC} 2060 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MDAC
+w=4u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=l91 lab=ibias_dac}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l92 lab=nd}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 20 1040 0 0 {name=l94 lab=vss}
+T {10 uA sink} -40 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RL
+w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 420 1010 0 0 {name=l95 lab=pb}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l96 lab=pl}
+T {lag resistor, 52 kohm} 380 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1040 0 0 {name=CL
+model=cap_cmim spiceprefix=X w=10e-6 l=10e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 840 1010 0 0 {name=l97 lab=pl}
+C {devices/lab_pin.sym} 840 1070 0 0 {name=l98 lab=vdd}
+T {lag cap to vdd, off at power-up} 800 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1040 0 0 {name=MK1
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 1280 1070 0 0 {name=l99 lab=ok_x}
+C {devices/lab_pin.sym} 1240 1040 0 0 {name=l100 lab=pl}
+C {devices/lab_pin.sym} 1280 1010 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1280 1040 0 0 {name=l102 lab=vdd}
+T {lagged copy, 10 uA} 1220 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=MK2
+w=3.6u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.224p ad=1.224p ps=7.88u pd=7.88u}
+C {devices/lab_pin.sym} 1700 1010 0 0 {name=l103 lab=ok_x}
+C {devices/lab_pin.sym} 1660 1040 0 0 {name=l104 lab=nb}
+C {devices/lab_pin.sym} 1700 1070 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 1700 1040 0 0 {name=l106 lab=vss}
+T {0.9 of the present current} 1640 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1040 0 0 {name=MK3
+w=1u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 2120 1010 0 0 {name=l107 lab=ok_x}
+C {devices/lab_pin.sym} 2080 1040 0 0 {name=l108 lab=su}
+C {devices/lab_pin.sym} 2120 1070 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 2120 1040 0 0 {name=l110 lab=vss}
+T {holds ok_x low while the start-up runs} 2060 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CX
+model=cap_cmim spiceprefix=X w=5e-6 l=5e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=l111 lab=ok_x}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=l112 lab=vss}
+T {keeps supply coupling off ok_x} -40 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=MI1P
+w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 440 1330 0 0 {name=l113 lab=ok_y}
+C {devices/lab_pin.sym} 400 1300 0 0 {name=l114 lab=ok_x}
+C {devices/lab_pin.sym} 440 1270 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 440 1300 0 0 {name=l116 lab=vdd}
+T {small, light load on ok_x} 380 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MI1N
+w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {devices/lab_pin.sym} 860 1270 0 0 {name=l117 lab=ok_y}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l118 lab=ok_x}
+C {devices/lab_pin.sym} 860 1330 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 860 1300 0 0 {name=l120 lab=vss}
+T {small, light load on ok_x} 800 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1300 0 0 {name=CY
+model=cap_cmim spiceprefix=X w=4e-6 l=4e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1260 1270 0 0 {name=l121 lab=ok_y}
+C {devices/lab_pin.sym} 1260 1330 0 0 {name=l122 lab=vdd}
+T {ok_y follows a fast supply ramp} 1220 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=MI2P
+w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 1700 1330 0 0 {name=l123 lab=bias_ok}
+C {devices/lab_pin.sym} 1660 1300 0 0 {name=l124 lab=ok_y}
+C {devices/lab_pin.sym} 1700 1270 0 0 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 1700 1300 0 0 {name=l126 lab=vdd}
+T {drives the synchroniser input} 1640 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=MI2N
+w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2120 1270 0 0 {name=l127 lab=bias_ok}
+C {devices/lab_pin.sym} 2080 1300 0 0 {name=l128 lab=ok_y}
+C {devices/lab_pin.sym} 2120 1330 0 0 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 2120 1300 0 0 {name=l130 lab=vss}
+T {drives the synchroniser input} 2060 1350 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1560 0 0 {name=CWPB
+value=20f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l131 lab=pb}
+C {devices/lab_pin.sym} 0 1590 0 0 {name=l132 lab=vss}
+T {wire estimate} -40 1610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 420 1560 0 0 {name=CWNB
+value=10f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l133 lab=nb}
+C {devices/lab_pin.sym} 420 1590 0 0 {name=l134 lab=vss}
+T {wire estimate} 380 1610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 1560 0 0 {name=CWND
+value=5f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 840 1530 0 0 {name=l135 lab=nd}
+C {devices/lab_pin.sym} 840 1590 0 0 {name=l136 lab=vss}
+T {wire estimate} 800 1610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1260 1560 0 0 {name=CWVD
+value=5f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1260 1530 0 0 {name=l137 lab=vd}
+C {devices/lab_pin.sym} 1260 1590 0 0 {name=l138 lab=vss}
+T {wire estimate} 1220 1610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1680 1560 0 0 {name=CWBIAS_OK
+value=10f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1680 1530 0 0 {name=l139 lab=bias_ok}
+C {devices/lab_pin.sym} 1680 1590 0 0 {name=l140 lab=vss}
+T {wire estimate} 1640 1610 0 0 0.2 0.2 {}
