@@ -7,10 +7,12 @@ mirrortrim link: power-up, calibration, then PRBS7 on the 60 GHz carrier
 
 .param ramp = 10n
 .param t0 = 900n
-.param tbit = {1u / rate_mbps}
+.param rate = {rate_mbps}
+.param tbit = {1u / rate}
 .param tedge = 80p
-.param tstop = {t0 + 36 * tbit}
-.param carrier_amplitude = {35.6m * pow(10, (pin_dbm + 25) / 20)}
+.param tstop = {t0 + 35 * tbit}
+.param pin = {pin_dbm}
+.param carrier_amplitude = {35.6m * pow(10, (pin + 25) / 20)}
 .param level_strap = 2
 
 * supplies: the IP's own, and one for the bench's kit cells
@@ -41,8 +43,10 @@ xlogic clk_source rstn_source level1_source level0_source sample_source
 bpower power 0 v = -i(vsupply) * {vdd} * 1000
 .meas tran power_mw avg v(power) from={t0} to={tstop}
 
-.option method=trap reltol=1e-4 trtol=0.3
-.tran 20p {tstop} 0 20p uic
+* trtol = 1 holds trap near 1 ps a step while the carrier runs and lets the
+* step grow to 500 ps before it, which one fixed maximum step cannot do.
+.option method=trap trtol=1
+.tran 20p {tstop} 0 500p uic
 .control
 save v(data) v(done) v(mute) v(envelope) v(power)
 run

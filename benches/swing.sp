@@ -4,7 +4,8 @@ mirrortrim swing: slicer-input differential with the carrier off, on and off, mi
 .include $ROOT/spice/mirrortrim.spice
 .include $ROOT/benches/static_code.spice
 
-.param carrier_amplitude = {35.6m * pow(10, (pin_dbm + 25) / 20)}
+.param pin = {pin_dbm}
+.param carrier_amplitude = {35.6m * pow(10, (pin + 25) / 20)}
 .param t_on = 3n
 .param t_off = 8n
 .param tstop = 13n

@@ -53,12 +53,23 @@ def first_rise(times, values, level):
     raise MeasurementError("the envelope never rises, so the pattern start is unknown")
 
 
+def largest_step(times, start, stop):
+    steps = [t1 - t0 for t0, t1 in zip(times, times[1:]) if t0 >= start and t1 <= stop]
+    if not steps:
+        raise MeasurementError(f"no time step lies between {start:g} and {stop:g} s")
+    return max(steps)
+
+
 def measure(path, rate, vdd, bits=32, data="v(data)", envelope="v(envelope)"):
-    """(errors, latency) of a link run's table; the pattern starts where the envelope rises through 0.5."""
+    """(errors, latency, largest time step while the pattern runs) of a link run's table.
+
+    The pattern starts where the envelope rises through 0.5.
+    """
     table = read_table(path)
     times = column(table, "time")
     start = first_rise(times, column(table, envelope), 0.5)
-    return bit_errors(times, column(table, data), prbs7(bits), start, 1 / rate, vdd / 2)
+    errors, latency = bit_errors(times, column(table, data), prbs7(bits), start, 1 / rate, vdd / 2)
+    return errors, latency, largest_step(times, start, start + bits / rate)
 
 
 def setting(name):
@@ -82,12 +93,13 @@ def main(argv=None):
             raise MeasurementError("SIGNOFF_DIR is not set")
         rate = setting("SIGNOFF_RATE_MBPS") * 1e6
         vdd = setting("SIGNOFF_VDD")
-        errors, latency = measure(os.path.join(folder, args.table), rate, vdd, args.bits)
+        errors, latency, step = measure(os.path.join(folder, args.table), rate, vdd, args.bits)
     except MeasurementError as error:
         print(f"bit errors not measured: {error}", file=sys.stderr)
         return 1
     print(f"bit_errors = {errors}")
     print(f"latency_ns = {latency * 1e9:.3f}")
+    print(f"carrier_step_ps = {step * 1e12:.3f}")
     return 0
 
 

@@ -3,7 +3,7 @@
 import unittest
 from pathlib import Path
 
-from mtmeas.ber import bit_errors
+from mtmeas.ber import bit_errors, first_rise, largest_step
 from mtmeas.offset import decision_offset, trip_point
 from mtmeas.prbs import prbs7
 from mtmeas.span import span
@@ -92,6 +92,19 @@ class BitErrors(unittest.TestCase):
         times, volts = cmos_waveform(self.sent[:10], 10e-9, BIT, 0.5 * BIT)
         with self.assertRaises(MeasurementError):
             bit_errors(times, volts, self.sent, 10e-9, BIT, VDD / 2)
+
+
+class LinkTiming(unittest.TestCase):
+    def test_pattern_start_from_envelope(self):
+        self.assertAlmostEqual(first_rise([0.0, 1e-9, 1.1e-9, 2e-9], [0.0, 0.0, 1.0, 1.0], 0.5), 1.05e-9)
+
+    def test_envelope_that_never_rises_fails(self):
+        with self.assertRaises(MeasurementError):
+            first_rise([0.0, 1e-9], [0.0, 0.2], 0.5)
+
+    def test_largest_step_in_window(self):
+        times = [0.0, 5e-10, 1e-9, 1.001e-9, 1.003e-9, 1.004e-9, 2e-9]
+        self.assertAlmostEqual(largest_step(times, 1e-9, 1.004e-9), 2e-12)
 
 
 class Tables(unittest.TestCase):
