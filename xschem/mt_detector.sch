@@ -1,0 +1,55 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+F {}
+E {}
+T {pumped} 160 -420 0 0 0.3 0.3 {}
+T {replica} 560 -420 0 0 0.3 0.3 {}
+N 220 -300 220 -230 {lab=bb_p}
+N 220 -380 220 -360 {lab=ibias_p}
+N 120 -200 180 -200 {lab=rf_p}
+N 220 -170 220 -130 {lab=em_p}
+N 220 -200 260 -200 {lab=vss}
+N 620 -300 620 -230 {lab=bb_n}
+N 620 -380 620 -360 {lab=ibias_n}
+N 520 -200 580 -200 {lab=rf_n}
+N 620 -170 620 -130 {lab=vss}
+N 620 -200 660 -200 {lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 -200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 220 -330 0 0 {name=R1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -330 0 0 {name=R2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 220 -380 0 0 {name=l1 sig_type=std_logic lab=ibias_p}
+C {devices/lab_pin.sym} 220 -265 0 1 {name=l2 sig_type=std_logic lab=bb_p}
+C {devices/lab_pin.sym} 120 -200 0 0 {name=l3 sig_type=std_logic lab=rf_p}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l4 sig_type=std_logic lab=em_p}
+C {devices/lab_pin.sym} 260 -200 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -380 0 0 {name=l6 sig_type=std_logic lab=ibias_n}
+C {devices/lab_pin.sym} 620 -265 0 1 {name=l7 sig_type=std_logic lab=bb_n}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l8 sig_type=std_logic lab=rf_n}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 40 -560 0 0 {name=p1 lab=rf_p}
+C {devices/iopin.sym} 40 -530 0 0 {name=p2 lab=rf_n}
+C {devices/iopin.sym} 40 -500 0 0 {name=p3 lab=bb_p}
+C {devices/iopin.sym} 40 -470 0 0 {name=p4 lab=bb_n}
+C {devices/iopin.sym} 200 -560 0 0 {name=p5 lab=ibias_p}
+C {devices/iopin.sym} 200 -530 0 0 {name=p6 lab=ibias_n}
+C {devices/iopin.sym} 200 -500 0 0 {name=p7 lab=em_p}
+C {devices/iopin.sym} 200 -470 0 0 {name=p8 lab=vss}
+T {Wire estimates} 880 -420 0 0 0.3 0.3 {}
+T {rf 2f (base to the frontend at the core edge), bb 2f (collector and feed)} 880 -390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 -300 0 0 {name=CW1 value=2f format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 900 -330 0 0 {name=l11 sig_type=std_logic lab=rf_p}
+C {devices/lab_pin.sym} 900 -270 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1000 -300 0 0 {name=CW2 value=2f format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1000 -330 0 0 {name=l13 sig_type=std_logic lab=rf_n}
+C {devices/lab_pin.sym} 1000 -270 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 900 -160 0 0 {name=CW3 value=2f format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 900 -190 0 0 {name=l15 sig_type=std_logic lab=bb_p}
+C {devices/lab_pin.sym} 900 -130 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1000 -160 0 0 {name=CW4 value=2f format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1000 -190 0 0 {name=l17 sig_type=std_logic lab=bb_n}
+C {devices/lab_pin.sym} 1000 -130 0 0 {name=l18 sig_type=std_logic lab=vss}
