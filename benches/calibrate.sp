@@ -31,19 +31,25 @@ xlogic clk_source rstn_source level1_source level0_source sample_source
 + bias_ok data code5 code4 code3 code2 code1 code0 round mute done vdd_logic 0 mt_logic_harness
 
 bpower power 0 v = -i(vsupply) * {vdd} * 1000
-.meas tran reset_release when v(rstn_source)={vdd / 2} rise=1
-.meas tran bias_ok_time when v(bias_ok)={vdd / 2} rise=1
-.meas tran done_time when v(done)={vdd / 2} rise=1
-.meas tran idle_power_mw avg v(power) from={tstop - 100n} to={tstop}
+
+* .meas lines would make batch mode run the transient a second time
+.csparam half_supply = {vdd / 2}
+.csparam supply = {vdd}
+.csparam idle_start = {tstop - 100n}
+.csparam idle_stop = {tstop}
 
 .option method=gear reltol=1e-4
-.tran 50p {tstop} 0 50p uic
+.tran 50p {tstop} 0 200p uic
 .control
 save v(data) v(done) v(mute) v(bias_ok) v(rstn_source) v(power) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run
+meas tran reset_release when v(rstn_source)=$&half_supply rise=1
+meas tran bias_ok_time when v(bias_ok)=$&half_supply rise=1
+meas tran done_time when v(done)=$&half_supply rise=1
+meas tran idle_power_mw avg v(power) from=$&idle_start to=$&idle_stop
 let done_ns = (done_time - reset_release) * 1e9
 let bias_ok_ns = (bias_ok_time - reset_release) * 1e9
-let code_held = (32 * v(code5) + 16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / {vdd}
+let code_held = (32 * v(code5) + 16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / supply
 let code_final = code_held[length(code_held) - 1]
 print done_ns bias_ok_ns code_final
 .endc

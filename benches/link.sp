@@ -41,7 +41,10 @@ xlogic clk_source rstn_source level1_source level0_source sample_source
 
 * IP supply power while data is received
 bpower power 0 v = -i(vsupply) * {vdd} * 1000
-.meas tran power_mw avg v(power) from={t0} to={tstop}
+
+* .meas lines would make batch mode run the transient a second time
+.csparam pattern_start = {t0}
+.csparam pattern_stop = {tstop}
 
 * trtol = 1 holds trap near 1 ps a step while the carrier runs and lets the
 * step grow to 500 ps before it, which one fixed maximum step cannot do.
@@ -50,6 +53,7 @@ bpower power 0 v = -i(vsupply) * {vdd} * 1000
 .control
 save v(data) v(done) v(mute) v(envelope) v(power)
 run
+meas tran power_mw avg v(power) from=$&pattern_start to=$&pattern_stop
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
