@@ -46,9 +46,10 @@ bpower power 0 v = -i(vsupply) * {vdd} * 1000
 .csparam pattern_start = {t0}
 .csparam pattern_stop = {tstop}
 
-* trtol = 1 holds trap near 1 ps a step while the carrier runs and lets the
+* trtol = 0.7 holds trap under 1 ps a step while the carrier runs and lets the
 * step grow to 500 ps before it, which one fixed maximum step cannot do.
-.option method=trap trtol=1
+* The post step prints the largest step taken with the carrier on.
+.option method=trap trtol=0.7
 .tran 20p {tstop} 0 500p uic
 .control
 save v(data) v(done) v(mute) v(envelope) v(power)

@@ -53,10 +53,11 @@ def first_rise(times, values, level):
     raise MeasurementError("the envelope never rises, so the pattern start is unknown")
 
 
-def largest_step(times, start, stop):
-    steps = [t1 - t0 for t0, t1 in zip(times, times[1:]) if t0 >= start and t1 <= stop]
+def largest_step(times, envelope):
+    """Largest time step taken while the carrier is fully on."""
+    steps = [t1 - t0 for t0, t1, e0, e1 in zip(times, times[1:], envelope, envelope[1:]) if min(e0, e1) >= 0.999]
     if not steps:
-        raise MeasurementError(f"no time step lies between {start:g} and {stop:g} s")
+        raise MeasurementError("the carrier is never fully on")
     return max(steps)
 
 
@@ -66,10 +67,10 @@ def measure(path, rate, vdd, bits=32, data="v(data)", envelope="v(envelope)"):
     The pattern starts where the envelope rises through 0.5.
     """
     table = read_table(path)
-    times = column(table, "time")
-    start = first_rise(times, column(table, envelope), 0.5)
+    times, carrier = column(table, "time"), column(table, envelope)
+    start = first_rise(times, carrier, 0.5)
     errors, latency = bit_errors(times, column(table, data), prbs7(bits), start, 1 / rate, vdd / 2)
-    return errors, latency, largest_step(times, start, start + bits / rate)
+    return errors, latency, largest_step(times, carrier)
 
 
 def setting(name):

@@ -102,9 +102,14 @@ class LinkTiming(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             first_rise([0.0, 1e-9], [0.0, 0.2], 0.5)
 
-    def test_largest_step_in_window(self):
+    def test_largest_step_while_carrier_on(self):
         times = [0.0, 5e-10, 1e-9, 1.001e-9, 1.003e-9, 1.004e-9, 2e-9]
-        self.assertAlmostEqual(largest_step(times, 1e-9, 1.004e-9), 2e-12)
+        envelope = [0.0, 0.0, 1.0, 1.0, 1.0, 1.0, 0.0]
+        self.assertAlmostEqual(largest_step(times, envelope), 2e-12)
+
+    def test_carrier_never_on_fails(self):
+        with self.assertRaises(MeasurementError):
+            largest_step([0.0, 1e-9], [0.0, 0.0])
 
 
 class Tables(unittest.TestCase):
