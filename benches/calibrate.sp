@@ -6,7 +6,7 @@ mirrortrim calibrate: power-up and trim with the carrier off
 
 .param ramp = 10n
 .param tstop = 1.3u
-.param level_strap = 2
+.param level_strap = 3
 
 * supplies: the IP's own, and one for the bench's kit cells
 vsupply supply 0 pwl(0 0 {ramp} {vdd})

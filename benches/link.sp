@@ -13,7 +13,7 @@ mirrortrim link: power-up, calibration, then PRBS7 on the 60 GHz carrier
 .param tstop = {t0 + 35 * tbit}
 .param pin = {pin_dbm}
 .param carrier_amplitude = {35.6m * pow(10, (pin + 25) / 20)}
-.param level_strap = 2
+.param level_strap = 3
 
 * supplies: the IP's own, and one for the bench's kit cells
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
