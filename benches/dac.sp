@@ -18,14 +18,16 @@ xload data vdd_logic 0 mt_data_load
 .control
 op
 let level_code32 = (v(xdut.out_p) - v(xdut.out_n)) * 1e3
+print level_code32
 alterparam trim_code = 0
 reset
 op
 let level_code0 = (v(xdut.out_p) - v(xdut.out_n)) * 1e3
+print level_code0
 alterparam trim_code = 63
 reset
 op
 let level_code63 = (v(xdut.out_p) - v(xdut.out_n)) * 1e3
-print level_code0 level_code32 level_code63
+print level_code63
 .endc
 .end
