@@ -10,7 +10,7 @@ mirrortrim link: power-up, calibration, then PRBS7 on the 60 GHz carrier
 .param rate = {rate_mbps}
 .param tbit = {1u / rate}
 .param tedge = 80p
-.param tstop = {t0 + 35 * tbit}
+.param tstop = {t0 + 36 * tbit}
 .param pin = {pin_dbm}
 .param carrier_amplitude = {35.6m * pow(10, (pin + 25) / 20)}
 .param level_strap = 3
@@ -46,10 +46,10 @@ bpower power 0 v = -i(vsupply) * {vdd} * 1000
 .csparam pattern_start = {t0}
 .csparam pattern_stop = {tstop}
 
-* trtol = 0.7 holds trap under 1 ps a step while the carrier runs and lets the
+* trtol = 0.4 holds trap under 1 ps a step while the carrier runs and lets the
 * step grow to 500 ps before it, which one fixed maximum step cannot do.
 * The post step prints the largest step taken with the carrier on.
-.option method=trap trtol=0.7
+.option method=trap trtol=0.4
 .tran 20p {tstop} 0 500p uic
 .control
 save v(data) v(done) v(mute) v(envelope) v(power)
