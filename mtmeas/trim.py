@@ -53,7 +53,7 @@ def deck(vdd, tstop_ns=1300):
 .include {ROOT}/spice/mt_frontend.spice
 .include {ROOT}/spice/mt_core.spice
 .include {ROOT}/spice/mirrortrim.spice
-.include {ROOT}/benches/logic_harness.spice
+.include logic_harness.spice
 
 .param ramp = 10n
 
@@ -102,12 +102,15 @@ wrdata calibration.txt v(done) v(code5_logic) v(code4_logic) v(code3_logic) v(co
 
 
 def held_bits(vdd):
-    """Control lines that read the held code off the end of the calibration."""
+    """Control lines that read the held code off the end of the calibration.
+
+    The comparison is written gt, since > would redirect the output of let to a file.
+    """
     lines = ["let last = length(time) - 1"]
     for bit in range(6):
-        lines.append(f"let held{bit} = v(code{bit}_logic)[last] > {vdd / 2}")
-    lines.append("let held_round = v(round_logic)[last] > " + str(vdd / 2))
-    lines.append("let held_done = v(done)[last] > " + str(vdd / 2))
+        lines.append(f"let held{bit} = v(code{bit}_logic)[last] gt {vdd / 2}")
+    lines.append(f"let held_round = v(round_logic)[last] gt {vdd / 2}")
+    lines.append(f"let held_done = v(done)[last] gt {vdd / 2}")
     lines.append("let held_code = " + " + ".join(f"{1 << bit} * held{bit}" for bit in range(6)))
     lines.append("print held_code held_round held_done")
     return "\n".join(lines)
@@ -135,6 +138,9 @@ def session(vdd, temp):
 
 
 def run_ngspice(folder, text):
+    # The harness names its d_cosim library under $ROOT, which signoff fills in for decks only.
+    harness = (ROOT / "benches" / "logic_harness.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "logic_harness.spice").write_text(harness)
     path = folder / "trim.sp"
     path.write_text(text)
     log = folder / "trim.log"
