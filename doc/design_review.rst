@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed before design by working concrete cases through it. Each
+row below is a case that the plan, as first written, got wrong, the fix that
+went into the design, and the test or run that now covers it. Severity is
+serious where the case breaks a row of the specification, minor where it
+costs margin or a stretch row.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Two inverting pairs make the chain non-inverting, so a burst that pulls
+       bb_p down gives data = 0 and the threshold step moves the wrong way.
+     - serious
+     - Stage 1 takes bb_p on its negative input, data = 1 means carrier, and
+       the threshold lowers the code (toward data = 0).
+     - swing bench (signed toward data = 1), link bench, rtl-test threshold
+       cases
+   * - A 40 uA DAC into the first-cut loads spans about 234 mV at the slicer,
+       less than the 300 mV that the worst offset samples need.
+     - serious
+     - About 80 uA full scale or more, and a span window of 300 to 450 mV at
+       every corner.
+     - dac bench (dac_span row), dacblock bench
+   * - At slow_hot the LSB reaches 14 to 16 mV, and half an LSB plus an
+       unresolved slicer and the mid-code DNL passes 12 mV.
+     - serious
+     - LSB at most 14.3 mV, units of 6 um2, the slicer sampled 40 ns after
+       each code change.
+     - trim bench (trim_yield row), slicer bench resolve_ns, rtl-test clean
+       searches
+   * - The detector envelope is in compression at -25 dBm, so a linear
+       amplifier model over-predicts the swing by 13 to 24%.
+     - serious
+     - tanh stages fitted from the amplifier's DC transfer, detector fitted
+       at -30, -25 and -20 dBm.
+     - model_agreement row (pending: the model is not built yet)
+   * - DAC units at 0.16 V overdrive inside a 0.3 V load drop leave 0.14 to
+       0.16 V at codes 0 and 63, so units fall into triode.
+     - serious
+     - Units at about 0.15 V overdrive with at least 0.22 V across unit and
+       switch at codes 0, 32 and 63.
+     - dacblock bench headroom_mv at slow_cold and slow_hot
+   * - The envelope shrinks at slow_hot, and raising the bias lowers it
+       further.
+     - serious
+     - Detector budgeted from its slow_hot block run, chain gain set for
+       150 mV at slow_hot.
+     - detector bench at slow_hot, swing row at every corner
+   * - A reference that settles in 450 ns passes the start-up row but lets
+       the first decisions run on a moving bias.
+     - serious
+     - mt_bias raises bias_ok once the reference has settled, mt_cal waits
+       for it and then four settle cycles.
+     - startup bench (bias_ok_ns), calibrate bench, rtl-test late bias_ok
+       case
+   * - Stage 1 at 0.3 um and the plan's loads put the chain near 530 MHz at
+       slow_hot.
+     - serious
+     - Poles budgeted as gm/(2 pi C) with real loads, input pairs as short as
+       the tails allow.
+     - bandwidth bench at every corner, amp_ac bench
+   * - Gear at 1 ps detunes and damps the 60 GHz networks, so the junction
+       gets 20 to 35% less power.
+     - serious
+     - Decks that carry the carrier integrate with trap at 1 ps or less.
+     - swing bench at 1 ps and 0.5 ps (design notes), detector bench
+   * - A rounding cell of half a unit switched on and off shifts a quarter
+       LSB, and on the wrong side the residual reaches 1.5 LSB.
+     - minor
+     - One whole unit between trim_n and a dump, on during the search.
+     - rtl-test clean searches (fails with the unit on the other side), trim
+       bench
+   * - The bb pole was budgeted at 27 C.
+     - minor
+     - Budgeted at 660 ohm (slow_hot) with stage 1's input counted.
+     - bandwidth bench at slow_hot
+   * - At -30 dBm and slow_hot a 4 LSB threshold is above a one.
+     - minor
+     - Default strap from the slow_hot swing; the stretch row may stay out
+       of reach.
+     - weak_signal stretch row, printed
+   * - Nine link runs and 80 trim runs take about 240 CPU minutes.
+     - minor
+     - Trip points by .dc sweeps, link under 8 CPU minutes a run.
+     - CI wall time in the README
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A trim made at 0 C is held while the chip warms to 85 C. The
+       threshold-mismatch offset stays put because gm R is constant, but a
+       DAC whose volts follow the beta multiplier grows 1.3 times, so a
+       200 mV correction is 60 mV off when hot.
+     - serious
+     - The DAC runs from a current whose product with rppd is flat over
+       temperature, so its volts hold.
+     - trim bench residual_other_end_mv (calibrated at one end of the range,
+       swept at the other with the code held)
+   * - The done_time bench can leave out the bias start-up: a late reset
+       release hides it, and a bias_ok that means only "running" lets the
+       search decide on a moving bias.
+     - serious
+     - The link, calibrate and trim decks release reset at the end of a
+       10 ns supply ramp. bias_ok means the reference has settled within 5%,
+       and it must rise within 200 ns of that release.
+     - calibrate bench (done_ns, bias_ok_ns), startup bench
+
+Trim DAC and amplifier change
+-----------------------------
+
+The amplifier's first cut missed the bandwidth row, so the DAC moved to
+2.5 uA units with cascode switches on a bias rail (gate_on) and two pedestal
+sinks mirrored from ibias_dac, and stage 1's loads dropped to 1.17 kohm. That
+change was reviewed in the same way, by hand calculation and single-device
+runs, against the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The units run near their knee (0.176 V at slow_cold), so their current
+       follows gate_on, which comes from two small devices. Its mismatch
+       (18 to 22 mV sigma) moves full scale by about 2% from sample to
+       sample, so a slow_cold chip 1 sigma low spans about 298 mV.
+     - minor
+     - None yet. A replica-biased gate_on or a unit with a lower knee is the
+       next step; the dac_span row is judged without mismatch.
+     - listed in signoff/pending (dac_span_mismatch)
+   * - A large code step turns on up to 63 switches at once and lifts gate_on
+       by 0.12 to 0.16 V for 1 to 2 ns, and the units' Cgd kicks the shared
+       gate line, which recovers with about 50 ns.
+     - minor
+     - None yet. A larger decoupling capacitor on gate_on is the next step.
+     - trim bench (the real search, sampled 40 ns after each step)
+   * - The DAC gate line (3.85 pF on a 10 uA diode) reaches 1% only 285 to
+       325 ns after ibias_dac starts, so decision 2 can see a DAC a few
+       percent short at the slow corners.
+     - minor
+     - None yet.
+     - trim bench, which starts from the supply ramp
+   * - A 0.25 um switch finger needs 21 to 24 mV more Vsg than a wide one at
+       the slow corners, so a code5 switch drawn as one wide finger puts a
+       1.73 LSB step at mid code.
+     - minor
+     - Every switch is to be drawn as 0.25 um fingers, one a unit.
+     - the drawn core (pending)
+   * - At fast_cold the LSB is 14.7 mV with a flat reference and about
+       17 mV with the bias block's ibias_dac, over the 14.3 mV cap.
+     - minor
+     - None yet. The trim rows are judged at the slow corners, where the LSB
+       is 12.0 to 12.7 mV.
+     - dac bench at fast_cold (span printed)
