@@ -57,9 +57,10 @@ def deck(vdd, tstop_ns=1300):
 
 .param ramp = 10n
 
-vsupply supply 0 pwl(0 0 {{ramp}} {vdd})
+* The dc values serve the sweeps; the transient ramps from zero.
+vsupply supply 0 dc {vdd} pwl(0 0 {{ramp}} {vdd})
 rsupply supply vdd 0.5
-vsupply_logic supply_logic 0 pwl(0 0 {{ramp}} {vdd})
+vsupply_logic supply_logic 0 dc {vdd} pwl(0 0 {{ramp}} {vdd})
 rsupply_logic supply_logic vdd_logic 0.5
 
 vrstn rstn_ideal 0 pwl(0 0 {{ramp}} 0 {{ramp + 100p}} {vdd})
@@ -113,12 +114,16 @@ def held_bits(vdd):
     lines.append(f"let held_done = v(done)[last] gt {vdd / 2}")
     lines.append("let held_code = " + " + ".join(f"{1 << bit} * held{bit}" for bit in range(6)))
     lines.append("print held_code held_round held_done")
+    # Variables outlive the tran plot, which the sweeps replace.
+    for bit in range(6):
+        lines.append(f"let source{bit} = held{bit} * {vdd}")
+        lines.append(f"set held_source{bit} = $&source{bit}")
     return "\n".join(lines)
 
 
 def sweep(name, code, vdd, temp):
     if code == "held":
-        codes = "\n".join(f"let source{bit} = held{bit} * {vdd}\nalter vheld{bit} dc = $&source{bit}" for bit in range(6))
+        codes = "\n".join(f"alter vheld{bit} dc = $held_source{bit}" for bit in range(6))
     else:
         codes = "\n".join(f"alter vheld{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6))
     return SWEEP.format(name=name, code=code, codes=codes, temp=temp, half=vdd / 2,
