@@ -89,7 +89,7 @@ xlogic clk_source rstn_source level1_source level0_source sample_source
 + bias_ok data code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic round_logic
 + mute done vdd_logic 0 mt_logic_harness
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl2=400
 .control
 set wr_singlescale
 set wr_vecnames
@@ -136,7 +136,9 @@ def session(vdd, temp):
     plan = [("held", "held", temp), ("mid", 32, temp)]
     if temp in OTHER_END:
         plan.append(("held_other_end", "held", OTHER_END[temp]))
-    commands = [held_bits(vdd), f"alter vselect dc = {vdd}", "alter vheldround dc = 0"]
+    # A .dc right after the uic transient fails its first operating point, so the
+    # circuit is reset first. The run keeps its mismatch draw across reset.
+    commands = [held_bits(vdd), "reset", f"alter vselect dc = {vdd}", "alter vheldround dc = 0"]
     commands += [sweep(name, code, vdd, at) for name, code, at in plan]
     head, tail = deck(vdd).split(".endc", 1)
     return head + "\n".join(commands) + "\n.endc" + tail, [name for name, _, _ in plan]
