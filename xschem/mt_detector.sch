@@ -53,3 +53,6 @@ C {devices/lab_pin.sym} 900 -130 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1000 -160 0 0 {name=CW4 value=2f format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 1000 -190 0 0 {name=l17 sig_type=std_logic lab=bb_n}
 C {devices/lab_pin.sym} 1000 -130 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {Q1: Nx = 1, the least junction capacitance on rf_p; at 50 uA its 1/gm is about 600 ohm} 120 -100 0 0 0.2 0.2 {}
+T {Q2: replica, same Nx and feed as Q1, so only the carrier separates bb_p from bb_n} 520 -100 0 0 0.2 0.2 {}
+T {R1, R2: 1u x 3.6u rppd, about 1 kohm, under the 1.5 kohm that leaves the feed PMOS 0.2 V at slow_cold} 120 -460 0 0 0.2 0.2 {}
