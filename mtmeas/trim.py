@@ -95,7 +95,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(done) v(code5_logic) v(code4_logic) v(code3_logic) v(code2_logic) v(code1_logic) v(code0_logic) v(round_logic) v(data) v(xdut.out_p) v(xdut.out_n)
-tran 50p {tstop_ns}n 0 50p uic
+tran 50p {tstop_ns}n 0 200p uic
 wrdata calibration.txt v(done) v(code5_logic) v(code4_logic) v(code3_logic) v(code2_logic) v(code1_logic) v(code0_logic) v(round_logic)
 .endc
 .end
