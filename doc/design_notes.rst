@@ -117,6 +117,29 @@ with a stand-in reference for ibias_dac whose I R is flat.
      - 301.3
      - 12.0 to 12.6
 
+Integration step
+~~~~~~~~~~~~~~~~
+
+The swing deck integrates the whole chain with trap. At tt it gives 396.11 mV
+with a 1 ps maximum step and 395.01 mV with 0.5 ps (``--at
+max_step=0.5e-12``), 0.28% apart, so 1 ps is fine enough. The link deck cannot
+afford a fixed 1 ps over its microsecond of power-up and calibration, so it
+runs with trtol = 0.4 and a 500 ps maximum step; the carrier's own LTE then
+holds the step under 1 ps, and the post step prints the largest step taken
+with the carrier fully on (carrier_step_ps, 0.81 to 0.91 ps at the four
+corners).
+
+Crossing of the ranges
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once at fast process, 85 C and 1.08 V
+(``--corner fast_cold --at temp=85 --at vdd=1.08``). Every block still works
+there: startup settles in 44 ns on the 10 ns ramp with bias_ok at 62 ns and
+ibias_p at 68 uA, detector gives 41.0 mV, slicer resolves 2 mV in 4.2 ns,
+amp_ac has 895 MHz, and dacblock spans 366 mV with 381 mV of unit headroom.
+The passives-against-transistors crossings (slow transistors with fast
+resistors and capacitors, and the reverse) have not been run.
+
 Failures and fixes
 ------------------
 
