@@ -23,7 +23,8 @@ Plan review
      - serious
      - Stage 1 takes bb_p on its negative input, data = 1 means carrier, and
        the threshold lowers the code (toward data = 0).
-     - swing bench (signed toward data = 1), link bench, rtl-test threshold
+     - swing bench (signed toward data = 1) and its planted fault
+       stage1_inputs_swapped, link bench, rtl-test threshold
        cases
    * - A 40 uA DAC into the first-cut loads spans about 234 mV at the slicer,
        less than the 300 mV that the worst offset samples need.
