@@ -8,19 +8,7 @@ mirrortrim calibrate: power-up and trim with the carrier off
 .param tstop = 1.3u
 .param level_strap = 3
 
-* supplies: the IP's own, and one for the bench's kit cells
-vsupply supply 0 pwl(0 0 {ramp} {vdd})
-rsupply supply vdd 0.5
-vsupply_logic supply_logic 0 pwl(0 0 {ramp} {vdd})
-rsupply_logic supply_logic vdd_logic 0.5
-
-* reset released at the end of the supply ramp; 50 MHz clock
-vrstn rstn_ideal 0 pwl(0 0 {ramp} 0 {ramp + 100p} {vdd})
-rrstn rstn_ideal rstn_source 100
-vclk clk_ideal 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk clk_ideal clk_source 100
-vlevel1 level1_source 0 {vdd * floor(level_strap / 2)}
-vlevel0 level0_source 0 {vdd * (level_strap - 2 * floor(level_strap / 2))}
+.include $ROOT/benches/power_up.spice
 vsample sample_source 0 0
 
 * carrier off: the input sees its 50 ohm source alone

@@ -15,19 +15,7 @@ mirrortrim link: power-up, calibration, then PRBS7 on the 60 GHz carrier
 .param carrier_amplitude = {35.6m * pow(10, (pin + 25) / 20)}
 .param level_strap = 3
 
-* supplies: the IP's own, and one for the bench's kit cells
-vsupply supply 0 pwl(0 0 {ramp} {vdd})
-rsupply supply vdd 0.5
-vsupply_logic supply_logic 0 pwl(0 0 {ramp} {vdd})
-rsupply_logic supply_logic vdd_logic 0.5
-
-* reset released at the end of the supply ramp; 50 MHz clock
-vrstn rstn_ideal 0 pwl(0 0 {ramp} 0 {ramp + 100p} {vdd})
-rrstn rstn_ideal rstn_source 100
-vclk clk_ideal 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk clk_ideal clk_source 100
-vlevel1 level1_source 0 {vdd * floor(level_strap / 2)}
-vlevel0 level0_source 0 {vdd * (level_strap - 2 * floor(level_strap / 2))}
+.include $ROOT/benches/power_up.spice
 vsample sample_ideal 0 pulse(0 {vdd} {t0 + tbit / 2} 50p 50p {tbit / 2 - 50p} {tbit})
 rsample sample_ideal sample_source 100
 

@@ -5,7 +5,7 @@ import os
 import sys
 
 from .prbs import prbs7
-from .waveform import MeasurementError, column, read_table, value_at
+from .waveform import MeasurementError, column, read_table, run_file, value_at
 
 LATENCY_STEPS_PER_BIT = 16
 
@@ -89,12 +89,9 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=32)
     args = parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
         rate = setting("SIGNOFF_RATE_MBPS") * 1e6
         vdd = setting("SIGNOFF_VDD")
-        errors, latency, step = measure(os.path.join(folder, args.table), rate, vdd, args.bits)
+        errors, latency, step = measure(run_file(args.table), rate, vdd, args.bits)
     except MeasurementError as error:
         print(f"bit errors not measured: {error}", file=sys.stderr)
         return 1

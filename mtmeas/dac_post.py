@@ -1,11 +1,10 @@
 """Prints span_mv from the levels that a dac run printed."""
 
-import os
 import re
 import sys
 
 from .span import span
-from .waveform import MeasurementError
+from .waveform import MeasurementError, run_file
 
 
 def levels_from_log(text):
@@ -20,14 +19,10 @@ def levels_from_log(text):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        path = os.path.join(folder, "run.log")
-        if not os.path.isfile(path):
+        path = run_file("run.log")
+        if not path.is_file():
             raise MeasurementError(f"{path}: no such file")
-        with open(path) as log:
-            value = span(levels_from_log(log.read()))
+        value = span(levels_from_log(path.read_text()))
     except MeasurementError as error:
         print(f"span not measured: {error}", file=sys.stderr)
         return 1

@@ -1,18 +1,14 @@
 """Prints swing_mv from a swing run's table."""
 
-import os
 import sys
 
 from .swing import swing
-from .waveform import MeasurementError, column, read_table
+from .waveform import MeasurementError, column, read_table, run_file
 
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        table = read_table(os.path.join(folder, "swing_data.txt"))
+        table = read_table(run_file("swing_data.txt"))
         times = column(table, "time")
         envelope = column(table, "v(envelope)")
         edges = [t for (t, v), (_, w) in zip(zip(times, envelope), zip(times[1:], envelope[1:])) if (v - 0.5) * (w - 0.5) < 0]

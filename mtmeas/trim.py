@@ -56,19 +56,8 @@ def deck(vdd, tstop_ns=1300):
 .include logic_harness.spice
 
 .param ramp = 10n
-
-* The dc values serve the sweeps; the transient ramps from zero.
-vsupply supply 0 dc {vdd} pwl(0 0 {{ramp}} {vdd})
-rsupply supply vdd 0.5
-vsupply_logic supply_logic 0 dc {vdd} pwl(0 0 {{ramp}} {vdd})
-rsupply_logic supply_logic vdd_logic 0.5
-
-vrstn rstn_ideal 0 pwl(0 0 {{ramp}} 0 {{ramp + 100p}} {vdd})
-rrstn rstn_ideal rstn_source 100
-vclk clk_ideal 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk clk_ideal clk_source 100
-vlevel1 level1_source 0 0
-vlevel0 level0_source 0 0
+.param level_strap = 0
+.include {ROOT}/benches/power_up.spice
 vsample sample_source 0 0
 rsource rf_in 0 50
 

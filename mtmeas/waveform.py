@@ -1,6 +1,7 @@
 """Tables written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
 
 import math
+import os
 from pathlib import Path
 
 
@@ -67,3 +68,11 @@ def mean_between(times, values, start, stop):
     points.append((stop, value_at(times, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
+
+
+def run_file(name):
+    """A file that the deck wrote in its run folder, $SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder) / name
