@@ -4,7 +4,7 @@ import re
 import sys
 
 from .span import span
-from .waveform import MeasurementError, run_file
+from .waveform import MeasurementError, report, run_file
 
 
 def levels_from_log(text):
@@ -17,18 +17,12 @@ def levels_from_log(text):
     return levels
 
 
-def main():
-    try:
-        path = run_file("run.log")
-        if not path.is_file():
-            raise MeasurementError(f"{path}: no such file")
-        value = span(levels_from_log(path.read_text()))
-    except MeasurementError as error:
-        print(f"span not measured: {error}", file=sys.stderr)
-        return 1
-    print(f"span_mv = {value:.3f}")
-    return 0
+def measure():
+    path = run_file("run.log")
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    return span(levels_from_log(path.read_text()))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("span_mv", "span", measure))

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 
@@ -76,3 +77,14 @@ def run_file(name):
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return Path(folder) / name
+
+
+def report(name, what, measure):
+    """Print measure()'s value as name, or why it could not be measured; the exit code."""
+    try:
+        value = measure()
+    except MeasurementError as error:
+        print(f"{what} not measured: {error}", file=sys.stderr)
+        return 1
+    print(f"{name} = {value:.3f}")
+    return 0
