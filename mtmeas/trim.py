@@ -21,23 +21,18 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMIT_MV = 12.0
 OTHER_END = {0.0: 85.0, 85.0: 0.0}
 STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-COARSE_UA = (-120.0, 120.0, 1.0)
-FINE_HALF_UA = 1.5
-FINE_STEP_UA = 0.01
+SWEEP_UA = (-100.0, 100.0, 0.2)
 
+# One sweep a case, from a far end through the trip point. Each point starts from
+# the one before, which converges where a fresh operating point beside the
+# trip point does not (seen at slow_hot with the detector junctions).
 SWEEP = """
 * {name}: code {code} at {temp} C
 {codes}
 option temp = {temp}
-dc itrip {coarse_low}u {coarse_high}u {coarse_step}u
+dc itrip {low}u {high}u {step}u
 let differential = v(xdut.out_p) - v(xdut.out_n)
-wrdata {name}_coarse.txt differential v(data)
-meas dc {name}_trip when v(data)={half} cross=1
-let {name}_low = {name}_trip - {fine_half}u
-let {name}_high = {name}_trip + {fine_half}u
-dc itrip $&{name}_low $&{name}_high {fine_step}u
-let differential = v(xdut.out_p) - v(xdut.out_n)
-wrdata {name}_fine.txt differential v(data)
+wrdata {name}.txt differential v(data)
 """
 
 
@@ -115,9 +110,8 @@ def sweep(name, code, vdd, temp):
         codes = "\n".join(f"alter vheld{bit} dc = $held_source{bit}" for bit in range(6))
     else:
         codes = "\n".join(f"alter vheld{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6))
-    return SWEEP.format(name=name, code=code, codes=codes, temp=temp, half=vdd / 2,
-                        coarse_low=COARSE_UA[0], coarse_high=COARSE_UA[1], coarse_step=COARSE_UA[2],
-                        fine_half=FINE_HALF_UA, fine_step=FINE_STEP_UA)
+    low, high, step = SWEEP_UA
+    return SWEEP.format(name=name, code=code, codes=codes, temp=temp, low=low, high=high, step=step)
 
 
 def session(vdd, temp):
@@ -165,15 +159,14 @@ def first_column(table):
 
 
 def offset_of(folder, name, vdd):
-    """Differential at zero trip current, from the coarse sweep, less the trip point from the fine one."""
-    coarse = read_table(folder / f"{name}_coarse.txt")
-    currents = first_column(coarse)
+    """Differential at zero trip current less the differential at which data flips."""
+    table = read_table(folder / f"{name}.txt")
+    currents, differential = first_column(table), column(table, "differential")
     zero = min(range(len(currents)), key=lambda index: abs(currents[index]))
     if abs(currents[zero]) > 1e-12:
         raise MeasurementError(f"sweep {name} has no point at zero current")
-    fine = read_table(folder / f"{name}_fine.txt")
-    trip = trip_point(first_column(fine), column(fine, "differential"), column(fine, "v(data)"), vdd / 2)
-    return decision_offset(column(coarse, "differential")[zero], trip)
+    trip = trip_point(currents, differential, column(table, "v(data)"), vdd / 2)
+    return decision_offset(differential[zero], trip)
 
 
 def measure(folder, vdd, temp):

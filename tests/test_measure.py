@@ -8,6 +8,7 @@ from mtmeas.offset import decision_offset, trip_point
 from mtmeas.prbs import prbs7
 from mtmeas.span import span
 from mtmeas.swing import swing
+from mtmeas.trim import offset_of
 from mtmeas.waveform import MeasurementError, mean_between, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -156,6 +157,22 @@ class Offsets(unittest.TestCase):
     def test_length_mismatch_fails(self):
         with self.assertRaises(MeasurementError):
             trip_point(self.currents, self.differential[:-1], self.data(0.0), VDD / 2)
+
+
+class TrimSweep(unittest.TestCase):
+    def test_offset_from_sweep_file(self):
+        # differential = 4 mV + 2.5 mV/uA, data flips between +0.6 and +0.7 uA, so
+        # the slicer trips near 5.6 mV and the code sits about 1.6 mV toward data = 0;
+        # the sweep step of 0.1 uA leaves 0.13 mV of doubt
+        self.assertAlmostEqual(offset_of(CASES, "trim_sweep", 1.08), -0.0016, delta=1.5e-4)
+
+    def test_sweep_without_zero_fails(self):
+        with self.assertRaises(MeasurementError):
+            offset_of(CASES, "trim_sweep_no_zero", 1.08)
+
+    def test_missing_sweep_fails(self):
+        with self.assertRaises(MeasurementError):
+            offset_of(CASES, "no_such_sweep", 1.08)
 
 
 class Swing(unittest.TestCase):
