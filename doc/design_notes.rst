@@ -195,6 +195,27 @@ Slicer that missed -2 mV
    25 kohm loads fixed it, and the bench now steps around the trip point that
    a .dc sweep finds in the same run.
 
+Trim held across temperature
+   The DAC's volts now stay put from 0 to 85 C, because ibias_dac carries a
+   Vbe/R share whose slope cancels the beta multiplier's. The chain's own
+   offset still moves, though: load-resistor mismatch follows the tail's I R,
+   which grows about 1.3 times, junction mismatch is PTAT, and threshold
+   mismatch stays. In the trim bench (signoff run, 40 samples at slow_cold
+   and 40 at slow_hot) every sample trims to within 5.7 mV at its own
+   temperature, but with the code held and the temperature moved to the
+   other end of the range 14 of 78 samples miss 12 mV, the worst by 30.8 mV.
+   No single DAC scaling follows offsets that drift in different ways, so
+   this stays open: a search repeated when the temperature moves, or smaller
+   drifting parts, is the next step.
+
+Trim sweeps that lost convergence
+   The trim bench first found each trip point with a coarse .dc sweep and
+   then a fine one around the trip. The fine sweep had to solve a fresh
+   operating point right beside the slicer's trip, and at slow_hot two of 40
+   samples failed there, with ngspice naming the detector junction. One
+   sweep a case from -100 uA to 100 uA in 0.2 uA steps now crosses the trip
+   by continuation, which converged in every sample of the coarse sweeps.
+
 Measures that ran the transient twice
    With .meas lines in the netlist, ngspice in batch mode ran the whole
    transient a second time after the control section, which doubled the

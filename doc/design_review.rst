@@ -112,9 +112,12 @@ Second reading of the plan
        200 mV correction is 60 mV off when hot.
      - serious
      - The DAC runs from a current whose product with rppd is flat over
-       temperature, so its volts hold.
-     - trim bench residual_other_end_mv (calibrated at one end of the range,
-       swept at the other with the code held)
+       temperature, so its volts hold. The chain's own offset still drifts,
+       because its parts drift in different ways, so 14 of 78 samples still
+       miss 12 mV at the other end; that is open.
+     - trim bench residual_other_end_mv and the project row trim_other_end
+       (calibrated at one end of the range, swept at the other with the code
+       held), listed in signoff/pending
    * - The done_time bench can leave out the bias start-up: a late reset
        release hides it, and a bias_ok that means only "running" lets the
        search decide on a moving bias.
