@@ -213,7 +213,7 @@ Trim sweeps that lost convergence
    then a fine one around the trip. The fine sweep had to solve a fresh
    operating point right beside the slicer's trip, and at slow_hot two of 40
    samples failed there, with ngspice naming the detector junction. One
-   sweep a case from -100 uA to 100 uA in 0.2 uA steps now crosses the trip
+   sweep a case from -80 uA to 80 uA in 0.25 uA steps now crosses the trip
    by continuation, which converged in every sample of the coarse sweeps.
 
 Measures that ran the transient twice

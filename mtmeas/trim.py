@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMIT_MV = 12.0
 OTHER_END = {0.0: 85.0, 85.0: 0.0}
 STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-SWEEP_UA = (-100.0, 100.0, 0.2)
+SWEEP_UA = (-80.0, 80.0, 0.25)
 
 # One sweep a case, from a far end through the trip point. Each point starts from
 # the one before, which converges where a fresh operating point beside the

@@ -13,9 +13,24 @@ mirrortrim is the receive back end of a short-range 60 GHz on-off-keying link on
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads and junction areas; the core is not drawn yet. Each names the run that made it: `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER`, run from the project root.
+Every figure below comes from one run of `signoff run signoff/mirrortrim.toml` (the check that `make test` runs), on the schematics with estimated wire loads and junction areas, since the core is not drawn yet. Each row names the bench that made it, at the corner of its column, and `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one of them.
 
-RESULTS_TABLE
+| Row (limit) | tt | slow_cold | slow_hot | fast_cold | Bench |
+| --- | --- | --- | --- | --- | --- |
+| Bit errors, 32 PRBS7 bits, 622 Mb/s, -25 dBm (0) | 0 | 0 | 0 | 0 | link |
+| Power while receiving (3 mW at tt) | 1.76 mW | | | | link |
+| Slicer-input swing at -25 dBm (at least 100 mV) | 396.1 mV | 268.8 mV | 238.9 mV | 437.8 mV | swing |
+| Envelope-to-slicer bandwidth (at least 600 MHz) | 867.6 MHz | 676.3 MHz | 791.3 MHz | 968.4 MHz | bandwidth |
+| Slicer-input noise, 1 to 622 MHz, from .noise (at most 6 mV) | 1.44 mV | 1.28 mV | 1.54 mV | 1.43 mV | noise |
+| Trim DAC span, smaller side (at least 300 mV) | 394.2 mV | 309.6 mV | 340.7 mV | 474.1 mV | dac |
+| done after reset release (at most 1000 ns) | 716.1 ns | 736.2 ns | 716.2 ns | 716.1 ns | calibrate |
+| Reference settled after the ramp, 10 ns and 10 us (at most 500 ns) | 48.4 ns | 82.3 ns | 68.6 ns | 32.4 ns | startup |
+| Residual after trim within 12 mV (39 of 40) | | TRIM_COLD | TRIM_HOT | | trim |
+| Offset before trim, 40 samples (reported) | | OFFSET_COLD | OFFSET_HOT | | trim |
+| Stretch: bit errors at -30 dBm | 0 | 0 | 6 | 0 | link |
+| Stretch: bit errors at 1.244 Gb/s, -25 dBm | 1 | | | | link |
+
+The project adds three rows of its own. A trim made at one end of 0 to 85 C is swept again at the other end with its code held (trim_other_end, OTHER_END). bias_ok must come within 200 ns of reset release at the end of a 10 ns ramp (bias_ok_time: 83.6, 107.7, 92.0 and 90.3 ns, calibrate). And bias_ok must not rise before the reference is within 5% (bias_ok_settled): it holds on the 10 ns ramp (at most 1.04%) but not on the 10 us ramp, where bias_ok rises with the reference near zero (startup). The rows that the model, the logic's own benches and the flow will judge (model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold) have no bench yet.
 
 The rows that are not met yet, and every part still to be built, are in `signoff/pending`, which CI prints.
 
