@@ -108,6 +108,11 @@ class LinkTiming(unittest.TestCase):
         envelope = [0.0, 0.0, 1.0, 1.0, 1.0, 1.0, 0.0]
         self.assertAlmostEqual(largest_step(times, envelope), 2e-12)
 
+    def test_largest_step_in_either_order(self):
+        envelope = [1.0] * 4
+        self.assertAlmostEqual(largest_step([0.0, 3e-12, 4e-12, 5e-12], envelope), 3e-12)
+        self.assertAlmostEqual(largest_step([0.0, 1e-12, 2e-12, 5e-12], envelope), 3e-12)
+
     def test_carrier_never_on_fails(self):
         with self.assertRaises(MeasurementError):
             largest_step([0.0, 1e-9], [0.0, 0.0])
