@@ -214,7 +214,10 @@ Trim sweeps that lost convergence
    operating point right beside the slicer's trip, and at slow_hot two of 40
    samples failed there, with ngspice naming the detector junction. One
    sweep a case from -80 uA to 80 uA in 0.25 uA steps now crosses the trip
-   by continuation, which converged in every sample of the coarse sweeps.
+   by continuation. That still lost one sample of 40 at slow_hot (sample 29,
+   at +1 uA), so a session that fails is run again on a 0.2 uA grid, which
+   measured that sample (residual 5.3 mV). The first attempt's log is kept
+   beside the second.
 
 Measures that ran the transient twice
    With .meas lines in the netlist, ngspice in batch mode ran the whole

@@ -21,7 +21,11 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMIT_MV = 12.0
 OTHER_END = {0.0: 85.0, 85.0: 0.0}
 STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-SWEEP_UA = (-80.0, 80.0, 0.25)
+SWEEP_UA = (-80.0, 80.0)
+# Steps of the sweep, in turn. Both land on zero current. At slow_hot about one
+# sample in 40 loses convergence at one sweep point, with ngspice naming the
+# detector junction, so the session is run again on the other grid.
+SWEEP_STEPS_UA = (0.25, 0.2)
 
 # One sweep a case, from a far end through the trip point. Each point starts from
 # the one before, which converges where a fresh operating point beside the
@@ -105,16 +109,16 @@ def held_bits(vdd):
     return "\n".join(lines)
 
 
-def sweep(name, code, vdd, temp):
+def sweep(name, code, vdd, temp, step):
     if code == "held":
         codes = "\n".join(f"alter vheld{bit} dc = $held_source{bit}" for bit in range(6))
     else:
         codes = "\n".join(f"alter vheld{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6))
-    low, high, step = SWEEP_UA
+    low, high = SWEEP_UA
     return SWEEP.format(name=name, code=code, codes=codes, temp=temp, low=low, high=high, step=step)
 
 
-def session(vdd, temp):
+def session(vdd, temp, step):
     """The whole deck: calibration, then sweeps at the held code, mid code and the other end."""
     plan = [("held", "held", temp), ("mid", 32, temp)]
     if temp in OTHER_END:
@@ -122,7 +126,7 @@ def session(vdd, temp):
     # A .dc right after the uic transient fails its first operating point, so the
     # circuit is reset first. The run keeps its mismatch draw across reset.
     commands = [held_bits(vdd), "reset", f"alter vselect dc = {vdd}", "alter vheldround dc = 0"]
-    commands += [sweep(name, code, vdd, at) for name, code, at in plan]
+    commands += [sweep(name, code, vdd, at, step) for name, code, at in plan]
     head, tail = deck(vdd).split(".endc", 1)
     return head + "\n".join(commands) + "\n.endc" + tail, [name for name, _, _ in plan]
 
@@ -169,13 +173,27 @@ def offset_of(folder, name, vdd):
     return decision_offset(differential[zero], trip)
 
 
-def measure(folder, vdd, temp):
-    text, names = session(vdd, temp)
+def measure_once(folder, vdd, temp, step):
+    text, names = session(vdd, temp, step)
     run_ngspice(folder, text)
     results = {"code": held_code(folder, vdd)}
     for name in names:
         results[name] = offset_of(folder, name, vdd) * 1e3
     return results
+
+
+def measure(folder, vdd, temp):
+    for attempt, step in enumerate(SWEEP_STEPS_UA):
+        try:
+            return measure_once(folder, vdd, temp, step)
+        except MeasurementError as error:
+            if attempt == len(SWEEP_STEPS_UA) - 1:
+                raise
+            log = folder / "trim.log"
+            if log.exists():
+                log.rename(folder / f"trim_{step}ua.log")
+            print(f"trim sweep at {step} uA steps failed ({error}); running again at {SWEEP_STEPS_UA[attempt + 1]} uA",
+                  file=sys.stderr)
 
 
 def main(argv=None):
