@@ -201,9 +201,9 @@ Trim held across temperature
    offset still moves, though: load-resistor mismatch follows the tail's I R,
    which grows about 1.3 times, junction mismatch is PTAT, and threshold
    mismatch stays. In the trim bench (signoff run, 40 samples at slow_cold
-   and 40 at slow_hot) every sample trims to within 5.7 mV at its own
-   temperature, but with the code held and the temperature moved to the
-   other end of the range 14 of 78 samples miss 12 mV, the worst by 30.8 mV.
+   and 40 at slow_hot) every sample trims to within 12 mV at its own
+   temperature (worst 5.3 mV), but with the code held and the temperature moved to the
+   other end of the range 17 of 80 samples miss 12 mV, the worst at 31.1 mV.
    No single DAC scaling follows offsets that drift in different ways, so
    this stays open: a search repeated when the temperature moves, or smaller
    drifting parts, is the next step.

@@ -113,7 +113,7 @@ Second reading of the plan
      - serious
      - The DAC runs from a current whose product with rppd is flat over
        temperature, so its volts hold. The chain's own offset still drifts,
-       because its parts drift in different ways, so 14 of 78 samples still
+       because its parts drift in different ways, so 17 of 80 samples still
        miss 12 mV at the other end; that is open.
      - trim bench residual_other_end_mv and the project row trim_other_end
        (calibrated at one end of the range, swept at the other with the code

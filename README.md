@@ -25,12 +25,12 @@ Every figure below comes from one run of `signoff run signoff/mirrortrim.toml` (
 | Trim DAC span, smaller side (at least 300 mV) | 394.2 mV | 309.6 mV | 340.7 mV | 474.1 mV | dac |
 | done after reset release (at most 1000 ns) | 716.1 ns | 736.2 ns | 716.2 ns | 716.1 ns | calibrate |
 | Reference settled after the ramp, 10 ns and 10 us (at most 500 ns) | 48.4 ns | 82.3 ns | 68.6 ns | 32.4 ns | startup |
-| Residual after trim within 12 mV (39 of 40) | | TRIM_COLD | TRIM_HOT | | trim |
-| Offset before trim, 40 samples (reported) | | OFFSET_COLD | OFFSET_HOT | | trim |
+| Residual after trim within 12 mV (39 of 40) | | 40 of 40, worst 5.28 mV | 40 of 40, worst 5.32 mV | | trim |
+| Offset before trim, 40 samples (reported) | | -45.5 to 78.6 mV | -66.0 to 82.8 mV | | trim |
 | Stretch: bit errors at -30 dBm | 0 | 0 | 6 | 0 | link |
 | Stretch: bit errors at 1.244 Gb/s, -25 dBm | 1 | | | | link |
 
-The project adds three rows of its own. A trim made at one end of 0 to 85 C is swept again at the other end with its code held (trim_other_end, OTHER_END). bias_ok must come within 200 ns of reset release at the end of a 10 ns ramp (bias_ok_time: 83.6, 107.7, 92.0 and 90.3 ns, calibrate). And bias_ok must not rise before the reference is within 5% (bias_ok_settled): it holds on the 10 ns ramp (at most 1.04%) but not on the 10 us ramp, where bias_ok rises with the reference near zero (startup). The rows that the model, the logic's own benches and the flow will judge (model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold) have no bench yet.
+The project adds three rows of its own. A trim made at one end of 0 to 85 C is swept again at the other end with its code held (trim_other_end). That row is not met: with the code held, 30 of 40 samples trimmed at slow_cold and 33 of 40 trimmed at slow_hot stay within 12 mV at the other end, the worst at 31.1 mV (trim), because the chain's offset drifts with temperature while the DAC's volts do not. bias_ok must come within 200 ns of reset release at the end of a 10 ns ramp (bias_ok_time: 83.6, 107.7, 92.0 and 90.3 ns, calibrate). And bias_ok must not rise before the reference is within 5% (bias_ok_settled): it holds on the 10 ns ramp (at most 1.04%) but not on the 10 us ramp, where bias_ok rises with the reference near zero (startup). The rows that the model, the logic's own benches and the flow will judge (model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold) have no bench yet.
 
 The rows that are not met yet, and every part still to be built, are in `signoff/pending`, which CI prints.
 
@@ -47,7 +47,7 @@ Two commands do all the set-up on a fresh machine:
 | `make demo` | Netlists the schematics, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s, then prints the bit errors |
 | `make test` | CI's command: the measurement tests, the RTL test of mt_cal and `signoff run` on signoff/mirrortrim.toml |
 
-CI_TIME
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores) took 32 minutes, 234 CPU minutes, most of them in the 80 trim samples. One link run takes about 4.3 CPU minutes.
 
 ## Layout of the tree
 
