@@ -1,24 +1,24 @@
-mt_bias start-up from 10 ns and 10 us supply ramps
+mt_bias start-up from 10 ns and 10 us supply ramps, loaded by the whole chain
 
-* detector feeds, rppd of 1.5 kohm into a diode-connected npn13G2
+.include $ROOT/spice/mt_frontend.spice
+.include $ROOT/spice/mt_core.spice
+.include $ROOT/benches/static_code.spice
+
+* The loads are the consumers themselves, the whole chain at mid code, with a
+* 0 V source in each bias line to read its current.
 vap ibias_p fp 0
-xrp fp bp 0 rppd w=1e-6 l=5.7e-6 b=0
-xqp bp bp 0 0 npn13G2 Nx=2
 van ibias_n fn 0
-xrn fn bn 0 rppd w=1e-6 l=5.7e-6 b=0
-xqn bn bn 0 0 npn13G2 Nx=2
-
-* amplifier and slicer tail mirrors
 va1 ibias_1 d1 0
-xm1 d1 d1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 va2 ibias_2 d2 0
-xm2 d2 d2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vas ibias_s ds 0
-xms ds ds 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* dac reference diode
 vad dd ibias_dac 0
-xmd dd dd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+rsource rf_in 0 50
+xfrontend rf_in rf_p rf_n bb_p bb_n 0 mt_frontend
+xcore rf_p rf_n bb_p bb_n 0 code5 code4 code3 code2 code1 code0 round out_p out_n
++ fp fn d1 d2 dd vdd 0 mt_core
+xslicer out_p out_n data ds vdd 0 mt_slicer
+xcode code5 code4 code3 code2 code1 code0 round vdd 0 mt_static_code code=32 round_on=0
+xload data vdd 0 mt_data_load
 
 * supply ramp through 10 ohm
 .param tramp=10n
@@ -44,7 +44,7 @@ foreach zero 0 1
       set tmax = 1e-9
     else
       set stop = 11.5e-6
-      set tmax = 4e-9
+      set tmax = 1e-9
     end
     if $zero = 1
       tran 0.1n $stop 0 $tmax uic

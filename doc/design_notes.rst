@@ -219,6 +219,16 @@ Trim sweeps that lost convergence
    measured that sample (residual 5.3 mV). The first attempt's log is kept
    beside the second.
 
+Start-up bench loads lighter than the consumers
+   The first startup bench loaded mt_bias with stand-ins: small diodes for the
+   amplifier and slicer tails and one PMOS diode for the DAC, which left out
+   the DAC's 64 unit gates and its reference capacitor. With the whole chain
+   as its load, read through a 0 V source in each bias line, settle_ns rose
+   from 48.4 to 90.6 ns at tt and from 82.3 to 134.4 ns at slow_cold, and
+   bias_ok now rises with the worst output 6.6% off at slow_cold even on the
+   10 ns ramp. The 10 us ramp at slow_cold also stopped with "timestep too
+   small" in the Vbe/R loop's junction at 4 ns steps, and runs at 1 ns steps.
+
 Measures that ran the transient twice
    With .meas lines in the netlist, ngspice in batch mode ran the whole
    transient a second time after the control section, which doubled the

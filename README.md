@@ -24,13 +24,13 @@ Every figure below comes from one run of `signoff run signoff/mirrortrim.toml` (
 | Slicer-input noise, 1 to 622 MHz, from .noise (at most 6 mV) | 1.44 mV | 1.28 mV | 1.54 mV | 1.43 mV | noise |
 | Trim DAC span, smaller side (at least 300 mV) | 394.2 mV | 309.6 mV | 340.7 mV | 474.1 mV | dac |
 | done after reset release (at most 1000 ns) | 716.1 ns | 736.2 ns | 716.2 ns | 716.1 ns | calibrate |
-| Reference settled after the ramp, 10 ns and 10 us (at most 500 ns) | 48.4 ns | 82.3 ns | 68.6 ns | 32.4 ns | startup |
+| Reference settled after the ramp, 10 ns and 10 us (at most 500 ns) | 90.6 ns | 134.4 ns | 114.2 ns | 68.7 ns | startup |
 | Residual after trim within 12 mV (39 of 40) | | 40 of 40, worst 5.28 mV | 40 of 40, worst 5.32 mV | | trim |
 | Offset before trim, 40 samples (reported) | | -45.5 to 78.6 mV | -66.0 to 82.8 mV | | trim |
 | Stretch: bit errors at -30 dBm | 0 | 0 | 6 | 0 | link |
 | Stretch: bit errors at 1.244 Gb/s, -25 dBm | 1 | | | | link |
 
-The project adds three rows of its own. A trim made at one end of 0 to 85 C is swept again at the other end with its code held (trim_other_end). That row is not met: with the code held, 30 of 40 samples trimmed at slow_cold and 33 of 40 trimmed at slow_hot stay within 12 mV at the other end, the worst at 31.1 mV (trim), because the chain's offset drifts with temperature while the DAC's volts do not. bias_ok must come within 200 ns of reset release at the end of a 10 ns ramp (bias_ok_time: 83.6, 107.7, 92.0 and 90.3 ns, calibrate). And bias_ok must not rise before the reference is within 5% (bias_ok_settled): it holds on the 10 ns ramp (at most 1.04%) but not on the 10 us ramp, where bias_ok rises with the reference near zero (startup). The rows that the model, the logic's own benches and the flow will judge (model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold) have no bench yet.
+The project adds three rows of its own. A trim made at one end of 0 to 85 C is swept again at the other end with its code held (trim_other_end). That row is not met: with the code held, 30 of 40 samples trimmed at slow_cold and 33 of 40 trimmed at slow_hot stay within 12 mV at the other end, the worst at 31.1 mV (trim), because the chain's offset drifts with temperature while the DAC's volts do not. bias_ok must come within 200 ns of reset release at the end of a 10 ns ramp (bias_ok_time: 83.6, 107.7, 92.0 and 90.3 ns, calibrate). And bias_ok must not rise before the reference is within 5% (bias_ok_settled): it is not met: on the 10 ns ramp the worst output is still 4.6 to 6.6% off when bias_ok rises, and on the 10 us ramp bias_ok rises with the reference near zero (startup). The rows that the model, the logic's own benches and the flow will judge (model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold) have no bench yet.
 
 The rows that are not met yet, and every part still to be built, are in `signoff/pending`, which CI prints.
 
