@@ -198,9 +198,11 @@ Slicer that missed -2 mV
 Trim held across temperature
    The DAC's volts now stay put from 0 to 85 C, because ibias_dac carries a
    Vbe/R share whose slope cancels the beta multiplier's. The chain's own
-   offset still moves, though: load-resistor mismatch follows the tail's I R,
-   which grows about 1.3 times, junction mismatch is PTAT, and threshold
-   mismatch stays. In the trim bench (signoff run, 40 samples at slow_cold
+   offset still moves, and not in proportion to the correction: samples with
+   under 1 mV of offset drift by up to 6.6 mV. We expect parts that drift
+   differently (load-resistor mismatch with the tail's I R, which grows about
+   1.3 times, junction mismatch with absolute temperature, threshold mismatch
+   not at all), but the sources have not been separated by simulation. In the trim bench (signoff run, 40 samples at slow_cold
    and 40 at slow_hot) every sample trims to within 12 mV at its own
    temperature (worst 5.3 mV), but with the code held and the temperature moved to the
    other end of the range 17 of 80 samples miss 12 mV, the worst at 31.1 mV.
