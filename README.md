@@ -47,7 +47,7 @@ Two commands do all the set-up on a fresh machine:
 | `make demo` | Netlists the schematics, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s, then prints the bit errors |
 | `make test` | CI's command: the measurement tests, the RTL test of mt_cal and `signoff run` on signoff/mirrortrim.toml |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores) took 32 minutes, 234 CPU minutes, most of them in the 80 trim samples. One link run takes about 4.3 CPU minutes.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores) took 34 minutes, 248 CPU minutes, most of them in the 80 trim samples. One link run takes about 4.3 CPU minutes.
 
 ## Layout of the tree
 
