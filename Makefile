@@ -78,12 +78,12 @@ signoff: all
 	signoff run signoff/crossings.toml
 	signoff run signoff/mirrortrim.toml
 
-demo: all
-	signoff sim signoff/mirrortrim.toml link --corner tt --out build/demo
-
 # Offset drift from 0 to 85 C of each mismatch group, one kit sigma each, at mid code
 drift: netlists
 	python3 -m mtmeas.drift --out build/drift --jobs 3
 
 clean:
 	rm -rf build
+
+# Model, logic flow and documentation targets
+include $(wildcard mk/*.mk)
