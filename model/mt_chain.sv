@@ -1,0 +1,104 @@
+// Real-number model of the mirrortrim receive chain, with the transistors' polarity.
+// A burst raises bb_n - bb_p by the detector's k2 P / (1 + P / Psat), two tanh
+// limiters with their poles carry it to the slicer, and the trim DAC and the
+// chain's offset add at stage 1's output (trim_p - trim_n). The slicer flips once
+// its overdrive, integrated from the crossing, reaches a fixed charge, and then
+// after a fixed delay, so a small overdrive answers late.
+
+`timescale 1ns / 1ps
+
+module mt_chain (
+    input  logic       carrier,
+    input  real        pin_dbm,
+    input  real        extra_offset_mv,
+    input  logic [5:0] code,
+    input  logic       round,
+    output real        vin_mv,
+    output logic       data
+);
+
+    `include "mt_chain_params.svh"
+
+    // Time step of the model
+    localparam real STEP_PS = 5.0;
+    localparam real STEP_NS = STEP_PS / 1000.0;
+    localparam real PI = 3.14159265358979;
+
+    // One-pole step factors, exact for an input held over a step
+    localparam real RISE_FACTOR = 1.0 - $exp(-STEP_PS / DETECTOR_RISE_PS);
+    localparam real FALL_FACTOR = 1.0 - $exp(-STEP_PS / DETECTOR_FALL_PS);
+    localparam real STAGE1_FACTOR = 1.0 - $exp(-2.0 * PI * STAGE1_POLE_MHZ * STEP_PS * 1.0e-6);
+    localparam real STAGE2_FACTOR = 1.0 - $exp(-2.0 * PI * STAGE2_POLE_MHZ * STEP_PS * 1.0e-6);
+    localparam int DELAY_STEPS = int'(SLICER_DELAY_PS / STEP_PS + 0.5);
+    localparam int HISTORY = 1024;
+
+    real envelope_mv = 0.0;
+    real stage1_mv = 0.0;
+    real stage2_mv = 0.0;
+    real charge_mv_ps = 0.0;
+    logic decided = 1'b0;
+    logic history [HISTORY];
+    int position = 0;
+
+    // Detector: k2 P / (1 + P / Psat), P in mW at the input
+    function automatic real detector_mv(logic on, real power_dbm);
+        real power_mw;
+        power_mw = (on === 1'b1) ? $pow(10.0, power_dbm / 10.0) : 0.0;
+        return DETECTOR_K2_MV_PER_MW * power_mw / (1.0 + power_mw / DETECTOR_PSAT_MW);
+    endfunction
+
+    // Limiting stage: small-signal gain, output limit
+    function automatic real limiter_mv(real input_mv, real gain, real limit_mv);
+        return limit_mv * $tanh(gain * input_mv / limit_mv);
+    endfunction
+
+    // Trim DAC at stage 1's output, zero at mid code with the rounding unit off
+    function automatic real dac_mv(logic [5:0] setting, logic rounding);
+        real steps;
+        steps = real'(int'(setting)) - 32.0;
+        return (steps >= 0.0 ? DAC_STEP_UP_MV : DAC_STEP_DOWN_MV) * steps
+               + (rounding === 1'b1 ? DAC_ROUND_MV : 0.0);
+    endfunction
+
+    initial begin
+        foreach (history[index]) history[index] = 1'b0;
+        vin_mv = 0.0;
+        data = 1'b0;
+    end
+
+    initial forever begin
+        real target_mv, overdrive_mv;
+        #(STEP_NS);
+
+        // Envelope, slower to fall than to rise
+        target_mv = detector_mv(carrier, pin_dbm);
+        envelope_mv += (target_mv - envelope_mv) * (target_mv > envelope_mv ? RISE_FACTOR : FALL_FACTOR);
+
+        // Stage 1, then the DAC and offset on its loads, then its pole
+        target_mv = limiter_mv(envelope_mv, STAGE1_GAIN, STAGE1_LIMIT_MV) + CHAIN_OFFSET_MV + dac_mv(code, round);
+        stage1_mv += (target_mv - stage1_mv) * STAGE1_FACTOR;
+
+        // Stage 2 and its pole
+        target_mv = limiter_mv(stage1_mv, STAGE2_GAIN, STAGE2_LIMIT_MV);
+        stage2_mv += (target_mv - stage2_mv) * STAGE2_FACTOR;
+        vin_mv = stage2_mv + extra_offset_mv;
+
+        // Slicer: integrate the overdrive against the held decision
+        overdrive_mv = vin_mv - SLICER_TRIP_MV;
+        if ((overdrive_mv > 0.0) != decided) begin
+            charge_mv_ps += (overdrive_mv > 0.0 ? overdrive_mv : -overdrive_mv) * STEP_PS;
+            if (charge_mv_ps >= SLICER_CHARGE_MV_PS) begin
+                decided = ~decided;
+                charge_mv_ps = 0.0;
+            end
+        end else begin
+            charge_mv_ps = 0.0;
+        end
+
+        // Fixed delay to data
+        history[position] = decided;
+        data = history[(position + HISTORY - DELAY_STEPS) % HISTORY];
+        position = (position + 1) % HISTORY;
+    end
+
+endmodule
