@@ -1,0 +1,180 @@
+"""Runners of mt_cal's Icarus reset test, its Verilator bench and the bench's mutants."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "mt_cal.sv"
+RESET_TEST = ROOT / "tests" / "rtl" / "mt_cal_reset.sv"
+BENCH_DIR = ROOT / "tests" / "logic"
+BENCH_TOP = "mt_cal_bench"
+MODEL = ROOT / "model" / "mt_chain.sv"
+MODEL_PARAMS = ROOT / "model" / "params"
+MUTANTS = BENCH_DIR / "mutants"
+KNOWN_MISSES = MUTANTS / "missed.txt"
+RUN_TIMEOUT_S = 600
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
+
+
+def read_figure(text, name):
+    """The integer printed once in text as 'name = N'."""
+    values = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == name:
+            values.append(match.group(2))
+    if not values:
+        raise MeasurementError(f"no '{name} = ...' line in the output")
+    if len(values) > 1:
+        raise MeasurementError(f"'{name}' printed {len(values)} times")
+    if not re.fullmatch(r"\d+", values[0]):
+        raise MeasurementError(f"'{name} = {values[0]}' is not a count")
+    return int(values[0])
+
+
+def run(command, cwd, log_path, what):
+    """Runs command, keeps its output in log_path, and raises when it fails."""
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    except FileNotFoundError as error:
+        raise MeasurementError(f"{what}: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise MeasurementError(f"{what} timed out after {RUN_TIMEOUT_S} s") from error
+    output = result.stdout + result.stderr
+    Path(log_path).write_text(output)
+    if result.returncode != 0:
+        tail = "\n".join(output.splitlines()[-20:])
+        raise MeasurementError(f"{what} failed (exit {result.returncode}), see {log_path}\n{tail}")
+    return result.stdout
+
+
+def out_dir(requested, name):
+    folder = Path(requested or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder.resolve()
+
+
+# Icarus reset test
+
+def reset_test(folder, rtl=RTL):
+    image = folder / "mt_cal_reset.vvp"
+    run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(RESET_TEST)],
+        folder, folder / "iverilog.log", "iverilog")
+    output = run(["vvp", "-n", str(image)], folder, folder / "reset.log", "reset test")
+    return {name: read_figure(output, name) for name in ("unknown_outputs", "wrong_reset_values")}
+
+
+# Verilator bench
+
+def model_params(corner):
+    params = MODEL_PARAMS / f"{corner}.svh"
+    if not params.is_file():
+        raise MeasurementError(f"no model parameters for corner {corner} ({params})")
+    return params
+
+
+def build_bench(folder, rtl=RTL, model=MODEL, params=None):
+    """Verilates the bench around rtl and the model into folder, and returns the binary."""
+    for source in (rtl, model, params):
+        if not Path(source).is_file():
+            raise MeasurementError(f"missing bench source {source}")
+    include = folder / "include"
+    include.mkdir(exist_ok=True)
+    shutil.copyfile(params, include / "mt_chain_params.svh")
+    sources = sorted(BENCH_DIR.glob("*.sv"))
+    if not sources:
+        raise MeasurementError(f"no bench sources in {BENCH_DIR}")
+    objects = folder / "obj"
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal",
+               "--top-module", BENCH_TOP, "-Mdir", str(objects), f"-I{include}",
+               str(rtl), str(model), *map(str, sources)]
+    run(command, folder, folder / "verilator.log", "verilator build")
+    binary = objects / f"V{BENCH_TOP}"
+    if not binary.is_file():
+        raise MeasurementError(f"verilator built no {binary}")
+    return binary
+
+
+def bench(folder, rtl=RTL, model=MODEL, params=None):
+    binary = build_bench(folder, rtl, model, params)
+    output = run([str(binary)], folder, folder / "bench.log", "logic bench")
+    return {"failures": read_figure(output, "failures"), "checks": read_figure(output, "checks")}
+
+
+# Mutants of mt_cal against the bench
+
+def known_misses():
+    if not KNOWN_MISSES.is_file():
+        return {}
+    misses = {}
+    for line in KNOWN_MISSES.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, reason = line.partition(" ")
+            misses[name] = reason.strip()
+    return misses
+
+
+def mutants(folder, model=MODEL, params=None):
+    patches = sorted(MUTANTS.glob("*.patch"))
+    if not patches:
+        raise MeasurementError(f"no mutants in {MUTANTS}")
+    listed = known_misses()
+    caught, missed = [], []
+    for patch in patches:
+        copy = folder / patch.stem
+        shutil.rmtree(copy, ignore_errors=True)
+        (copy / "rtl").mkdir(parents=True)
+        shutil.copyfile(RTL, copy / "rtl" / "mt_cal.sv")
+        run(["patch", "-p1", "--batch", "-i", str(patch)], copy, copy / "patch.log", f"patch {patch.name}")
+        figures = bench(copy, copy / "rtl" / "mt_cal.sv", model, params)
+        verdict = "caught" if figures["failures"] > 0 else "missed"
+        print(f"{patch.stem}: failures = {figures['failures']} ({verdict})")
+        (caught if figures["failures"] > 0 else missed).append(patch.stem)
+    unlisted = [name for name in missed if name not in listed]
+    for name in missed:
+        if name in listed:
+            print(f"known miss {name}: {listed[name]}")
+    print(f"mutants caught = {len(caught)} of {len(patches)}")
+    if unlisted:
+        raise MeasurementError("missed and not listed in " + str(KNOWN_MISSES.relative_to(ROOT)) + ": " + ", ".join(unlisted))
+    stale = [name for name in listed if name in caught]
+    if stale:
+        raise MeasurementError("listed as missed but caught: " + ", ".join(stale))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("part", choices=["reset", "bench", "mutants"])
+    parser.add_argument("--out", help="working folder (default $SIGNOFF_DIR, else build/logic_PART)")
+    parser.add_argument("--rtl", default=str(RTL))
+    parser.add_argument("--model", default=str(MODEL))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
+                        help="corner of the model's parameters")
+    args = parser.parse_args(argv)
+    folder = out_dir(args.out, f"logic_{args.part}")
+    try:
+        if args.part == "reset":
+            figures = reset_test(folder, Path(args.rtl))
+        elif args.part == "bench":
+            figures = bench(folder, Path(args.rtl), Path(args.model), model_params(args.corner))
+        else:
+            mutants(folder, Path(args.model), model_params(args.corner))
+            return 0
+    except MeasurementError as error:
+        print(f"{args.part} not measured: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
