@@ -10,6 +10,7 @@ mirrortrim bandwidth: envelope at the pumped emitter to the slicer input, mid co
 op
 ac dec 40 1meg 20g
 let gain = abs(v(out_p) - v(out_n))
+wrdata bandwidth_data.txt gain
 let gain_low = gain[0]
 meas ac bw_hz when gain={gain_low / sqrt(2)} fall=1
 let bw_mhz = bw_hz / 1e6

@@ -1,5 +1,68 @@
-# Datasheet plots and the demo
+# Datasheet figures, plots and the demo
 
-.PHONY: demo
-demo: all
-	signoff sim signoff/mirrortrim.toml link --corner tt --out build/demo
+.PHONY: demo demo-run plots datasheet-table
+
+VENV = build/venv
+PLOT_PYTHON = $(VENV)/bin/python3
+MATPLOTLIB = $(VENV)/.matplotlib
+
+# matplotlib from PyPI, nothing else
+$(MATPLOTLIB):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+# Figure tables from a whole signoff run, one report.json a configuration
+SIGNOFF_RUN ?= build/signoff
+DATASHEET_CONFIGS ?= mirrortrim,crossings,mt_core
+SIGNOFF_RUN_LABEL ?= signoff run of the working tree
+
+datasheet-table:
+	python3 tools/datasheet_table.py --run $(SIGNOFF_RUN) --configs $(DATASHEET_CONFIGS) \
+		--label "$(SIGNOFF_RUN_LABEL)" \
+		--command "make datasheet-table SIGNOFF_RUN=$(SIGNOFF_RUN) DATASHEET_CONFIGS=$(DATASHEET_CONFIGS)" \
+		--out doc/datasheet_figures.rst
+
+# Plots. The runs behind them go to PLOT_RUNS, one ngspice at a time; the
+# link at slow_hot takes about 15 minutes of one core.
+PLOT_RUNS ?= build/plots
+PLOT_READERS = tools/plots/readers.py tools/plots/common.py $(MATPLOTLIB)
+PLOTS = doc/eye_slow_hot.png doc/bandwidth.png doc/detector_bias.png doc/sensitivity.png doc/calibration.png
+
+plots: $(PLOTS)
+
+$(PLOT_RUNS)/link/spec/values.csv: benches/link.sp | all
+	signoff sim signoff/mirrortrim.toml link --corner slow_hot --at pin_dbm=-25 --at rate_mbps=622 -j 1 --out $(PLOT_RUNS)/link
+
+$(PLOT_RUNS)/bandwidth/spec/values.csv: benches/bandwidth.sp | all
+	signoff sim signoff/mirrortrim.toml bandwidth --corner tt,slow_cold,slow_hot,fast_cold -j 1 --out $(PLOT_RUNS)/bandwidth
+
+$(PLOT_RUNS)/detector_bias/spec/values.csv: benches/detector_bias.sp | netlists
+	signoff sim signoff/mirrortrim.toml detector_bias --corner tt,slow_hot -j 1 --out $(PLOT_RUNS)/detector_bias
+
+doc/eye_slow_hot.png: $(PLOT_RUNS)/link/spec/values.csv tools/plots/eye.py $(PLOT_READERS)
+	$(PLOT_PYTHON) -m tools.plots.eye --run $(PLOT_RUNS)/link --corner slow_hot --out $@
+
+doc/bandwidth.png: $(PLOT_RUNS)/bandwidth/spec/values.csv tools/plots/bandwidth.py $(PLOT_READERS)
+	$(PLOT_PYTHON) -m tools.plots.bandwidth --run $(PLOT_RUNS)/bandwidth --out $@
+
+doc/detector_bias.png: $(PLOT_RUNS)/detector_bias/spec/values.csv tools/plots/detector_bias.py $(PLOT_READERS)
+	$(PLOT_PYTHON) -m tools.plots.detector_bias --run $(PLOT_RUNS)/detector_bias --out $@
+
+doc/sensitivity.png: doc/sensitivity.csv tools/plots/sensitivity.py $(PLOT_READERS)
+	$(PLOT_PYTHON) -m tools.plots.sensitivity --table $< --out $@
+
+doc/calibration.png: doc/calibration.csv tools/plots/calibration.py $(PLOT_READERS)
+	$(PLOT_PYTHON) -m tools.plots.calibration --table $< --out $@
+
+# Demo: the whole chain at typical, then the eye of that run
+demo:
+	@echo "make demo: builds what is missing, then runs the link at tt (about 10 minutes on one core)"
+	@$(MAKE) --no-print-directory demo-run
+
+demo-run: all $(MATPLOTLIB)
+	signoff sim signoff/mirrortrim.toml link --corner tt --at pin_dbm=-25 --at rate_mbps=622 -j 1 --out build/demo; \
+	status=$$?; \
+	$(PLOT_PYTHON) -m tools.plots.eye --run build/demo --corner tt --out build/demo/eye_tt.png && \
+	echo "Eye at the slicer input of this run: build/demo/eye_tt.png"; \
+	exit $$status

@@ -1,0 +1,303 @@
+"""Data readers and small measurements behind the datasheet plots."""
+
+import csv
+import math
+import re
+from pathlib import Path
+
+from mtmeas.ber import first_rise
+from mtmeas.prbs import prbs7
+from mtmeas.waveform import MeasurementError, column, read_table, value_at
+
+SLICER_P = "v(xdut.out_p)"
+SLICER_N = "v(xdut.out_n)"
+
+
+# Run folders of signoff sim
+
+def run_file(run, bench, corner, name, at=None):
+    """The file name written by one run of bench at corner, with the --at values given.
+
+    signoff sim names a run's folder after its corner and any changed parameters,
+    for example slow_hot_pin_dbm_-25.0_rate_mbps_622.0, so we match on the values.
+    """
+    base = Path(run) / "spec" / bench
+    if not base.is_dir():
+        raise MeasurementError(f"{base}: no runs of bench {bench}")
+    wanted = []
+    for folder in sorted(base.iterdir()):
+        if not folder.is_dir():
+            continue
+        changes = _folder_changes(folder.name, corner)
+        if changes is None:
+            continue
+        if all(key in changes and math.isclose(changes[key], float(value)) for key, value in (at or {}).items()):
+            wanted.append(folder)
+    if len(wanted) != 1:
+        found = ", ".join(folder.name for folder in wanted) or "none"
+        raise MeasurementError(f"{base}: need one run at {corner} {at or ''}, found {found}")
+    path = wanted[0] / name
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    return path
+
+
+def _folder_changes(folder, corner):
+    if folder == corner:
+        return {}
+    if not folder.startswith(corner + "_"):
+        return None
+    rest = folder[len(corner) + 1:]
+    pairs = re.findall(r"([a-z][a-z0-9_]*?)_(-?\d+(?:\.\d+)?(?:e-?\d+)?)(?:_|$)", rest)
+    if "_".join(f"{key}_{value}" for key, value in pairs) != rest:
+        return None
+    return {key: float(value) for key, value in pairs}
+
+
+# Eye at the slicer input
+
+def link_eye(path, rate_mbps, bits=32, max_latency_bits=3, steps_per_bit=32):
+    """(times, slicer input in V, sampling instants, sent bits, eye height in V) of a link run."""
+    table = read_table(path)
+    times = column(table, "time")
+    differential = [p - n for p, n in zip(column(table, SLICER_P), column(table, SLICER_N))]
+    start = first_rise(times, column(table, "v(envelope)"), 0.5)
+    sent = prbs7(bits)
+    bit_time = 1e-6 / rate_mbps
+    delay, height = eye_opening(times, differential, start, bit_time, sent, max_latency_bits, steps_per_bit)
+    instants = [start + delay + (k + 0.5) * bit_time for k in range(bits)]
+    return times, differential, instants, sent, height
+
+
+def eye_opening(times, values, start, bit_time, sent, max_latency_bits=3, steps_per_bit=32):
+    """(delay, height): the sampling delay after start that opens the eye most, and its opening.
+
+    The opening is the lowest sample of a one less the highest sample of a zero, so a
+    closed or inverted eye gives a negative height.
+    """
+    if bit_time <= 0 or not any(sent) or all(sent):
+        raise MeasurementError("the pattern needs ones and zeros and a positive bit time")
+    best = None
+    for step in range(max_latency_bits * steps_per_bit + 1):
+        delay = bit_time * step / steps_per_bit
+        samples = [value_at(times, values, start + delay + (k + 0.5) * bit_time) for k in range(len(sent))]
+        ones = [value for value, bit in zip(samples, sent) if bit]
+        zeros = [value for value, bit in zip(samples, sent) if not bit]
+        height = min(ones) - max(zeros)
+        if best is None or height > best[1]:
+            best = (delay, height)
+    return best
+
+
+def fold(times, values, instants, bit_time):
+    """One trace for each sampling instant, from one bit before it to one bit after, in UI."""
+    traces = []
+    for instant in instants:
+        low, high = instant - bit_time, instant + bit_time
+        if low < times[0] or high > times[-1]:
+            raise MeasurementError(f"the record does not cover {low:g} to {high:g} s")
+        inside = [(t, v) for t, v in zip(times, values) if low <= t <= high]
+        phase = [-1.0] + [(t - instant) / bit_time for t, _ in inside] + [1.0]
+        trace = [value_at(times, values, low)] + [v for _, v in inside] + [value_at(times, values, high)]
+        traces.append((phase, trace))
+    return traces
+
+
+# Bandwidth
+
+def ac_table(path):
+    """(frequency in Hz, gain) from a two-column wrdata file of the bandwidth bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    frequency, gain = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasurementError(f"{path}:{number}: {len(words)} values where frequency and gain are expected")
+        try:
+            f, g = float(words[0]), float(words[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not (math.isfinite(f) and math.isfinite(g)) or f <= 0 or g < 0:
+            raise MeasurementError(f"{path}:{number}: frequency {words[0]} and gain {words[1]} are not a response")
+        if frequency and f <= frequency[-1]:
+            raise MeasurementError(f"{path}:{number}: frequency does not rise")
+        frequency.append(f)
+        gain.append(g)
+    if len(frequency) < 2:
+        raise MeasurementError(f"{path}: fewer than two points")
+    return frequency, gain
+
+
+def corner_frequency(frequency, gain):
+    """First frequency where the gain falls 3 dB under its first point, interpolated in log frequency."""
+    if gain[0] <= 0:
+        raise MeasurementError("no gain at the first frequency")
+    level = gain[0] / math.sqrt(2)
+    for (f0, g0), (f1, g1) in zip(zip(frequency, gain), zip(frequency[1:], gain[1:])):
+        if g0 >= level > g1:
+            share = (g0 - level) / (g0 - g1)
+            return 10 ** (math.log10(f0) + share * (math.log10(f1) - math.log10(f0)))
+    raise MeasurementError("the gain never falls 3 dB")
+
+
+# Detector bias sweep
+
+DETECTOR_COLUMNS = ["ibias_ua", "envelope_mv", "pole_ghz", "headroom_mv"]
+
+
+def detector_sweep(path):
+    """{column: values} of the detector_bias bench's table, ordered by bias current."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != DETECTOR_COLUMNS:
+        raise MeasurementError(f"{path}: the header is not {' '.join(DETECTOR_COLUMNS)}")
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two bias points")
+    table = {name: [] for name in DETECTOR_COLUMNS}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(DETECTOR_COLUMNS):
+            raise MeasurementError(f"{path}:{number}: {len(words)} values under {len(DETECTOR_COLUMNS)} names")
+        for name, word in zip(DETECTOR_COLUMNS, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: '{word}' is not a number") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}:{number}: {word} under {name}")
+            table[name].append(value)
+    currents = table["ibias_ua"]
+    if any(b <= a for a, b in zip(currents, currents[1:])):
+        raise MeasurementError(f"{path}: bias currents do not rise")
+    return table
+
+
+def current_for_pole(table, pole_ghz):
+    """Least bias current in uA whose bb pole reaches pole_ghz, interpolated."""
+    points = list(zip(table["ibias_ua"], table["pole_ghz"]))
+    if points[0][1] >= pole_ghz:
+        return points[0][0]
+    for (i0, p0), (i1, p1) in zip(points, points[1:]):
+        if p0 < pole_ghz <= p1:
+            return i0 + (pole_ghz - p0) * (i1 - i0) / (p1 - p0)
+    raise MeasurementError(f"no bias current in the sweep reaches {pole_ghz} GHz")
+
+
+# Tables that the model's make targets write
+
+SENSITIVITY_COLUMNS = ["corner", "level", "pin_dbm", "bit_errors", "swing_mv"]
+CALIBRATION_COLUMNS = ["corner", "offset_mv", "code", "residual_mv", "in_range"]
+
+
+def _csv_rows(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header is None or [word.strip() for word in header] != columns:
+            raise MeasurementError(f"{path}: the header is not {','.join(columns)}")
+        rows = []
+        for number, words in enumerate(reader, start=2):
+            if not any(word.strip() for word in words):
+                continue
+            if len(words) != len(columns):
+                raise MeasurementError(f"{path}:{number}: {len(words)} fields under {len(columns)} columns")
+            rows.append((number, dict(zip(columns, (word.strip() for word in words)))))
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+    return path, rows
+
+
+def _number(path, number, row, name, whole=False):
+    word = row[name]
+    try:
+        value = int(word) if whole else float(word)
+    except ValueError:
+        raise MeasurementError(f"{path}:{number}: {name} '{word}' is not {'a whole number' if whole else 'a number'}") from None
+    if not whole and not math.isfinite(value):
+        raise MeasurementError(f"{path}:{number}: {name} is {word}")
+    return value
+
+
+def sensitivity_table(path):
+    """Records of the model's sensitivity sweep: corner, level, pin_dbm, bit_errors, swing_mv."""
+    path, rows = _csv_rows(path, SENSITIVITY_COLUMNS)
+    records = []
+    for number, row in rows:
+        if not row["corner"]:
+            raise MeasurementError(f"{path}:{number}: no corner")
+        record = {
+            "corner": row["corner"],
+            "level": _number(path, number, row, "level", whole=True),
+            "pin_dbm": _number(path, number, row, "pin_dbm"),
+            "bit_errors": _number(path, number, row, "bit_errors", whole=True),
+            "swing_mv": _number(path, number, row, "swing_mv"),
+        }
+        if record["bit_errors"] < 0 or record["level"] not in range(4):
+            raise MeasurementError(f"{path}:{number}: level {record['level']} or bit_errors {record['bit_errors']} out of range")
+        records.append(record)
+    return records
+
+
+def error_free_floor(records, corner, level):
+    """Lowest input power from which every point of the sweep up to -25 dBm is error-free."""
+    points = sorted((r["pin_dbm"], r["bit_errors"]) for r in records if r["corner"] == corner and r["level"] == level)
+    if not any(pin >= -25 for pin, _ in points) or not any(pin <= -25 for pin, _ in points):
+        raise MeasurementError(f"the sweep at {corner}, level {level} does not reach -25 dBm from both sides")
+    floor = None
+    for pin, errors in reversed([point for point in points if point[0] <= -25]):
+        if errors:
+            break
+        floor = pin
+    if floor is None:
+        raise MeasurementError(f"bit errors at -25 dBm at {corner}, level {level}")
+    return floor
+
+
+def worst_floor(records, level):
+    """(corner, floor) of the corner that needs the most input power to be error-free."""
+    corners = sorted({r["corner"] for r in records if r["level"] == level})
+    if not corners:
+        raise MeasurementError(f"no sweep at level {level}")
+    floors = [(corner, error_free_floor(records, corner, level)) for corner in corners]
+    return max(floors, key=lambda pair: pair[1])
+
+
+def calibration_table(path):
+    """Records of the model's calibration over swept offsets."""
+    path, rows = _csv_rows(path, CALIBRATION_COLUMNS)
+    flags = {"1": True, "true": True, "yes": True, "0": False, "false": False, "no": False}
+    records = []
+    for number, row in rows:
+        if not row["corner"]:
+            raise MeasurementError(f"{path}:{number}: no corner")
+        flag = row["in_range"].lower()
+        if flag not in flags:
+            raise MeasurementError(f"{path}:{number}: in_range '{row['in_range']}' is not 1 or 0")
+        code = _number(path, number, row, "code", whole=True)
+        if code not in range(64):
+            raise MeasurementError(f"{path}:{number}: code {code} is not 0 to 63")
+        records.append({
+            "corner": row["corner"],
+            "offset_mv": _number(path, number, row, "offset_mv"),
+            "code": code,
+            "residual_mv": _number(path, number, row, "residual_mv"),
+            "in_range": flags[flag],
+        })
+    return records
+
+
+def worst_residual(records):
+    """(corner, offset_mv, residual_mv) of the in-range case with the largest residual magnitude."""
+    inside = [r for r in records if r["in_range"]]
+    if not inside:
+        raise MeasurementError("no offset within the trim range")
+    worst = max(inside, key=lambda r: abs(r["residual_mv"]))
+    return worst["corner"], worst["offset_mv"], worst["residual_mv"]
