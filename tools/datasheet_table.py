@@ -189,23 +189,27 @@ def read_values(path):
     return values
 
 
-def row_status(report, row):
-    """(status word, pending reason or '') of a row as the report gives it."""
+def row_status(report, row, measured):
+    """(status, pending reason or '') of a row as the report gives it."""
     spec = report["checks"]["spec"]
     if row.get("stretch"):
         for note in spec["notes"]:
             found = re.match(rf"stretch row {re.escape(row['name'])}, ([^:]+):", note)
             if found:
-                return f"stretch, {found.group(1)}", ""
+                status = found.group(1)
+                if measured == (status == "not measured"):
+                    raise TableError(f"stretch row {row['name']} is {status} in the report, with {'' if measured else 'no '}values")
+                return f"stretch, {status}", ""
         raise TableError(f"stretch row {row['name']} is not in the report")
     for item in spec["items"]:
-        if item.get("name") == row["name"]:
-            if item.get("status") not in ("pass", "fail", "error"):
-                raise TableError(f"row {row['name']} has status {item.get('status')!r}")
-            word = "met" if item["status"] == "pass" else "not measured" if item["status"] == "error" else "missed"
-            if item["status"] == "fail" and "not measured" in item.get("text", ""):
-                word = "not measured"
-            return word, item.get("pending", "")
+        if item.get("name") != row["name"]:
+            continue
+        if item.get("status") not in ("pass", "fail", "error"):
+            raise TableError(f"row {row['name']} has status {item.get('status')!r}")
+        if item["status"] == "pass" and not measured:
+            raise TableError(f"row {row['name']} is met in the report but has no value")
+        status = "met" if item["status"] == "pass" else "missed" if measured else "not measured"
+        return status, item.get("pending", "")
     raise TableError(f"row {row['name']} is not in the report")
 
 
@@ -222,7 +226,8 @@ def worst(values, row):
         return None
 
     def margin(value):
-        return min([value - low] * (low is not None) + [high - value] * (high is not None))
+        return min(bar for bar in (None if low is None else value - low, None if high is None else high - value)
+                   if bar is not None)
 
     return min(values, key=margin)
 
@@ -268,8 +273,8 @@ def figure_rows(configuration, report, values, root):
     lines = []
     for row in configuration.get("spec", []):
         bench = row["figure"].split(".")[0]
-        status, pending = row_status(report, row)
         found = values.get(row["name"], [])
+        status, pending = row_status(report, row, bool(found))
         by_corner = {}
         for where, value in found:
             corner = corner_of(where)
@@ -279,8 +284,6 @@ def figure_rows(configuration, report, values, root):
         wanted = row.get("corners", corners)
         if found and set(by_corner) != set(wanted):
             raise TableError(f"row {row['name']}: values at {', '.join(by_corner)}, but the row is judged at {', '.join(wanted)}")
-        if not found and status in ("met", "missed", "stretch, met", "stretch, missed", "stretch, measured"):
-            raise TableError(f"row {row['name']} is {status} in the report but has no value")
         if pending:
             status = "open" if status in ("missed", "not measured") else status
         cells = [corner_text(by_corner[corner], row) if corner in by_corner else "" for corner in corners]
@@ -294,13 +297,9 @@ def figure_rows(configuration, report, values, root):
 def rst_table(title, header, lines):
     out = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for line in [header, *lines]:
-        out.append("   * - " + _cell(line[0]))
-        out.extend("     - " + _cell(cell) for cell in line[1:])
+        out.append(("   * - " + line[0]).rstrip())
+        out.extend(("     - " + cell).rstrip() for cell in line[1:])
     return "\n".join(out) + "\n"
-
-
-def _cell(text):
-    return text.replace("|", r"\|") if text else ""
 
 
 def checks_text(report):
