@@ -1,0 +1,358 @@
+mirrortrim datasheet
+====================
+
+mirrortrim is the receive back end of a short-range 60 GHz on-off-keying link,
+built on IHP SG13G2 at 1.2 V. It sits behind the LNA and turns a matched
+60 GHz carrier of -25 dBm into error-free 622 Mb/s CMOS data (data = 1 means
+carrier) at 1.08 to 1.32 V and 0 to 85 C. The carrier is rectified in a biased
+npn13G2 base-emitter junction and compared with an identical unpumped replica,
+two resistively loaded NMOS pairs amplify the difference, and a continuous-time
+limiting slicer drives CMOS levels. At power-up the calibration logic mt_cal
+mutes the LNA, waits for the bias, trims the chain's offset with a 6-bit PMOS
+current-steering DAC, adds a threshold step, raises done and releases mute. The
+IP is delivered as the analog block mirrortrim and the logic block mt_cal,
+which a chip connects as the pin tables show.
+
+Pins
+----
+
+mirrortrim, the analog block:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - rf_in
+     - input
+     - 60 GHz, 50 ohm source, -35 to -15 dBm available
+     - OOK carrier from the LNA. The input network is DC-blocked by a
+       cap_cmim, so rf_in needs no bias.
+   * - data
+     - output
+     - CMOS, vss to vdd
+     - Received data, 1 for carrier. Characterised driving one kit buffer
+       and one sg13g2_dfrbp_1 flip-flop. It also feeds the slicer input of
+       mt_cal.
+   * - bias_ok
+     - output
+     - CMOS
+     - High once the bias reference runs and the junction feeds have
+       headroom. Goes to mt_cal.
+   * - code5 to code0
+     - input
+     - CMOS
+     - Trim DAC code from mt_cal, code5 the most significant bit.
+   * - round
+     - input
+     - CMOS
+     - Rounding unit of the DAC, one whole unit (half an LSB), on during the
+       search.
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - Analog supply.
+   * - vss
+     - ground
+     - 0 V
+     - Ground and substrate.
+
+mt_cal, the calibration logic (SystemVerilog):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - clk
+     - input
+     - CMOS, 50 MHz
+     - Calibration clock. Every time below is counted in its cycles.
+   * - rst_n
+     - input
+     - CMOS, active low
+     - Asserts at once and releases through a two-flop synchroniser. A
+       reset at any time restarts the sequence with mute high.
+   * - bias_ok
+     - input
+     - CMOS
+     - From mirrortrim, synchronised in two flops.
+   * - slicer
+     - input
+     - CMOS
+     - From mirrortrim's data pin, synchronised in two flops.
+   * - level[1:0]
+     - input
+     - CMOS strap
+     - Threshold step after the search: 0, 2, 4 or 6 LSB toward data = 0.
+   * - mute
+     - output
+     - CMOS
+     - High from reset until the code is held. Disables the LNA, so no
+       carrier reaches rf_in while the chain is trimmed.
+   * - done
+     - output
+     - CMOS
+     - High once the code is held.
+   * - code[5:0]
+     - output
+     - CMOS
+     - Trim code to mirrortrim; 100000 during reset.
+   * - round
+     - output
+     - CMOS
+     - Rounding unit to mirrortrim; high during reset and the search.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd (and the logic's supply)
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 85 C
+   * - Calibration clock
+     - 50 MHz
+   * - Input carrier
+     - 60 GHz OOK at 622 Mb/s, -25 dBm available for the specification's
+       rows, swept from -35 to -15 dBm by the model
+   * - Supply ramp in the benches
+     - 10 ns and 10 us, with rst_n released at the end of the ramp
+
+The signoff corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
+slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, 0 C), with worst-case
+passives and HBTs at the slow corners and best-case at fast_cold. Five more
+crossings of process, supply, temperature and passives are run for start-up
+and calibration alone.
+
+Bias and power-up
+-----------------
+
+mt_bias is a beta multiplier on rppd with a start-up circuit, so every I R
+product in the chain tracks the reference. It feeds the two junctions (50 uA
+each), both amplifier tails, the slicer and the DAC, whose current carries a
+Vbe/R share that keeps the DAC's volts flat over temperature. bias_ok is the
+AND of a lag comparator on the reference and a headroom check on the junction
+feeds.
+
+The power-up sequence is:
+
+1. The supply ramps with rst_n low. mute is high, done is low, the code is
+   100000 (mid code) and the rounding unit is on.
+2. rst_n is released. The reset synchroniser takes 2 cycles (40 ns).
+3. mt_cal waits for bias_ok, which passes two more flops. At the locked
+   corners bias_ok comes 98 to 151 ns after reset release on a 10 ns ramp
+   (the project's limit is 200 ns, 10 cycles).
+4. The chain settles at mid code for 4 cycles (80 ns).
+5. The search decides one bit every 4 cycles, most significant first, six
+   bits in 480 ns. The slicer is sampled 2 cycles (40 ns) after each code
+   change, and a high slicer clears the trial bit.
+6. In one more cycle the rounding unit is switched off, the threshold step is
+   subtracted from the code, done rises and mute falls.
+
+.. list-table:: Calibration timing at 50 MHz
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Time
+   * - Reset release synchroniser
+     - 2
+     - 40 ns
+   * - bias_ok, at most 200 ns after reset release
+     - up to 10
+     - up to 200 ns
+   * - Chain settle
+     - 4
+     - 80 ns
+   * - Six decisions
+     - 24
+     - 480 ns
+   * - Apply, done, unmute
+     - 1
+     - 20 ns
+   * - Worst total
+     - 41
+     - 820 ns
+
+The specification's limit is done within 1000 ns of reset release, bias
+start-up included. The calibrate bench gives 736 to 776 ns at the locked
+corners and 716 to 776 ns at the crossings. Note that on a slow supply ramp
+(10 us) bias_ok rises while the bias outputs are still 9 to 24% below their
+final values (bias_ok_settled, open), so a chip should release rst_n only
+once the supply has settled.
+
+Calibration and the held code
+-----------------------------
+
+The DAC steers (2c - 63) current units between stage 1's load nodes, and its
+span referred to the slicer input must be at least 300 mV on each side of
+mid code. The search is a successive approximation on the slicer's polarity.
+With the rounding unit on during the search, the held code leaves a residual
+of at most half an LSB plus the slicer's resolution. The code is held until
+the next reset. It is not searched again when the temperature moves.
+
+After the search the code is lowered by the threshold step, saturating at 0,
+so that the no-carrier level sits below the slicer's trip point and noise on
+an idle input reads as 0. The step is set by the level[1:0] strap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - level[1:0]
+     - Step
+     - About, at the slow corners
+     - Link on the extracted core (tt and slow_hot)
+   * - 00
+     - 0 LSB
+     - 0 mV
+     - 19 bit errors at -15 dBm (tt and slow_hot) and at -25 dBm (tt),
+       since the zeros sit on the decision level. Used by the trim bench
+       only.
+   * - 01
+     - 2 LSB
+     - 27 mV
+     - error-free at -25 dBm (tt), 5 bit errors at -15 dBm
+   * - 10
+     - 4 LSB
+     - 54 mV
+     - error-free at -25 and -15 dBm
+   * - 11
+     - 6 LSB
+     - 81 mV
+     - error-free at -25 and -15 dBm; the default strap
+
+The default strap is level 3 (6 LSB), which every link and calibrate bench
+uses. The error counts come from the design notes, section "Threshold settings
+at -15 dBm". A search that ends at code 0 or 63 means that the offset lies
+outside the DAC's span. mt_cal does not flag it, so a test should read
+code[5:0] once done is high.
+
+Expected ranges
+---------------
+
+These ranges span the four locked corners. Unless a line says otherwise they
+come from the CI run of commit 4d5adc2 (``signoff run`` on every
+configuration), with the drawn core simulated from its extraction and mt_bias,
+mt_slicer and the input network as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range
+     - Worst corner
+     - Bench
+   * - Slicer-input swing at -25 dBm
+     - 275 to 486 mV
+     - slow_hot
+     - swing
+   * - Bandwidth, detector envelope to slicer input
+     - 602 to 872 MHz (the same in our own run of the bandwidth bench,
+       figure below)
+     - slow_cold
+     - bandwidth
+   * - Slicer-input noise, 1 to 622 MHz, estimated from .noise
+     - 1.40 to 1.65 mV rms
+     - slow_hot
+     - noise
+   * - Supply power while receiving (tt, 1.2 V, 27 C)
+     - 2.16 mW
+     -
+     - link
+   * - DAC span at the slicer input, smaller side
+     - 372 to 546 mV
+     - slow_cold
+     - dac
+   * - DAC LSB near mid code
+     - 13.5 mV (slow corners) to 19.9 mV (fast_cold)
+     - fast_cold
+     - dac
+   * - Offset before trim, 40 samples
+     - -130 to 110 mV
+     - slow_hot
+     - trim
+   * - Residual offset after trim, 40 samples
+     - at most 7.66 mV
+     - slow_cold and slow_hot
+     - trim
+   * - done after reset release
+     - 736 to 776 ns
+     - slow_cold
+     - calibrate
+   * - Detector envelope at -25 dBm, 50 uA a junction (tt and slow_hot
+       only)
+     - 34.0 mV (slow_hot) to 40.5 mV (tt)
+     - slow_hot
+     - detector_bias, our own run (figure below)
+
+The DAC's span runs over the plan's 450 mV window at tt and fast_cold, where
+the LSB is 16.2 and 19.9 mV, and a trim made at one end of 0 to 85 C holds
+12 mV at the other end in only 26 (slow_cold) and 23 (slow_hot) of 40 samples.
+Both stand on the project's pending list with the reasons.
+
+Figures of every row
+--------------------
+
+The tables below list every row of the specification and every row of the
+project, with its value at each corner, where it came from and the bench that
+made it. Source "extracted mt_core; schematic mt_bias, mt_slicer" means the
+whole circuit with the drawn core from its extraction. They are generated by
+``make datasheet-table SIGNOFF_RUN=build/signoff`` from the report.json and
+spec/values.csv of each configuration's signoff run, and their first line
+names that run. The tables in this revision come from a run of
+``signoff run signoff/mt_core.toml`` alone. The whole chain's and the
+crossings' tables will be generated from the next CI run of every
+configuration.
+
+.. include:: datasheet_figures.rst
+
+Plots
+-----
+
+Every plot is drawn by ``make plots``, which installs matplotlib into
+build/venv and runs the script in tools/plots/ on the output of the run named
+in the caption.
+
+.. figure:: eye_slow_hot.png
+
+   Eye at the slicer input (in_p - in_n) at slow_hot, -25 dBm, 622 Mb/s, over
+   the 30 inner bits of the PRBS7 pattern after calibration, ones in blue and
+   zeros in red. Link bench, extracted core,
+   ``signoff sim signoff/mirrortrim.toml link --corner slow_hot --at
+   pin_dbm=-25 --at rate_mbps=622``, drawn by tools/plots/eye.py.
+
+.. figure:: bandwidth.png
+
+   Gain from the pumped junction's emitter to the slicer input at mid code at
+   the four corners, with the 600 MHz limit dashed. Bandwidth bench, extracted
+   core, ``signoff sim signoff/mirrortrim.toml bandwidth --corner
+   tt,slow_cold,slow_hot,fast_cold``, drawn by tools/plots/bandwidth.py.
+
+.. figure:: detector_bias.png
+
+   Envelope at -25 dBm (solid) and bb pole (dashed) against the bias current
+   of each junction, at tt and slow_hot. More current raises the pole, which
+   must stay at or above 2.0 GHz (dotted) with stage 1's input as its load,
+   and lowers the envelope. At slow_hot the pole reaches 2.0 GHz at 41 uA,
+   so 50 uA (vertical line) keeps 18% of margin on the pole for 3% of
+   envelope. The feed's PMOS keeps 312 mV across it at 50 uA and 215 mV at
+   150 uA (slow_hot). detector_bias bench, schematic mt_detector and input
+   network fed from a kit PMOS mirror, ``signoff sim signoff/mirrortrim.toml
+   detector_bias --corner tt,slow_hot``, drawn by tools/plots/detector_bias.py.
+
+.. figure:: mt_core.png
+
+   The drawn core: the junction pair, both amplifier stages and the DAC array
+   (18,387 um2, zero DRC errors and an LVS match in the run above). Drawn
+   from build/mt_core.gds by tools/layout_png.py (``make layout-png``).
