@@ -15,9 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ["mirrortrim", "crossings", "mt_core"]
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# Benches that simulate no circuit, so their source cannot come from the cells
+# Benches whose figures come from the model or the logic. The model's bench
+# lists cells because it fits its parameters to them, so the name decides.
 NOT_CIRCUITS = {
-    "model": "model against the extracted core",
+    "model": "model, with parameters from the extracted core",
     "logic": "model with the RTL",
     "reset": "RTL",
     "flow": "routed logic",
@@ -72,6 +73,8 @@ def bench_source(configuration, name, root):
     if name not in benches:
         raise TableError(f"no [[bench]] {name} in the configuration")
     entry = benches[name]
+    if name in NOT_CIRCUITS:
+        return NOT_CIRCUITS[name]
     cells = configured_cells(configuration)
     if "cell" in entry:
         listed = [entry["cell"]] if isinstance(entry["cell"], str) else entry["cell"]
@@ -79,13 +82,9 @@ def bench_source(configuration, name, root):
         plain = [cell for cell in listed if not cells.get(cell)]
     elif "deck" in entry:
         extracted, plain = deck_cells(root / entry["deck"], cells, root)
-    elif name in NOT_CIRCUITS:
-        return NOT_CIRCUITS[name]
     else:
         raise TableError(f"bench {name} lists no cell and has no deck, and its source is not known")
     if not extracted and not plain:
-        if name in NOT_CIRCUITS:
-            return NOT_CIRCUITS[name]
         raise TableError(f"bench {name} reaches no cell")
     words = []
     if extracted:

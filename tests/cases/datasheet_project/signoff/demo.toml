@@ -21,3 +21,4 @@ cell = ["core", "bias"]
 [[bench]]
 name = "model"
 command = "python3 model.py"
+cell = ["core", "bias"]
