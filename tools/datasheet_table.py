@@ -41,9 +41,11 @@ def load_configuration(path, root):
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: {error}") from None
     includes = data.pop("include", [])
+    merged = {}
     for name in [includes] if isinstance(includes, str) else includes:
-        _merge(data, load_configuration(root / name, root))
-    return data
+        _merge(merged, load_configuration(root / name, root))
+    _merge(merged, data)
+    return merged
 
 
 def _merge(into, more):
@@ -102,7 +104,7 @@ def deck_cells(deck, cells, root):
     """
     used, leaves = [], set()
     _scan(Path(deck), cells, root, used, leaves, set())
-    found = list(dict.fromkeys(name for name in used if name in cells or name in leaves))
+    found = sorted({name for name in used if name in cells or name in leaves})
     return [name for name in found if cells.get(name)], [name for name in found if not cells.get(name)]
 
 
