@@ -163,6 +163,7 @@ proc mos_cell {model wf l nf {via 20}} {
     dict set ::cellinfo($name) column_y $column_y
     dict set ::cellinfo($name) gate_y $gate_y
     dict set ::cellinfo($name) width $wf
+    dict set ::cellinfo($name) length $l
     return $name
 }
 
@@ -327,6 +328,23 @@ proc neighbour {items i} {
     error "a row of dummies only"
 }
 
+# A MOS dummy is its gate fingers in plain poly, left floating like the
+# resistor dummies. Drawn as transistors they would be simulated in every
+# run of the extracted core, at a quarter of its CPU time, to no effect.
+proc dummy_poly {cell origin ydev sign} {
+    set info $::cellinfo($cell)
+    set columns [dict get $info columns]
+    set cy [expr {$ydev + $sign * [dict get $info column_y]}]
+    set length [dict get $info length]
+    # short stripes grow to the minimum poly area of 0.09 um2
+    set half [expr {max([dict get $info width] / 2.0 + 0.18, 0.05 / $length)}]
+    for {set k 0} {$k < [llength $columns] - 1} {incr k} {
+        set gx [expr {([lindex $columns $k] + [lindex $columns $k+1]) / 2.0}]
+        rect poly [expr {$origin + $gx - $length / 2.0}] [expr {$cy - $half}] \
+            [expr {$origin + $gx + $length / 2.0}] [expr {$cy + $half}]
+    }
+}
+
 # MOS rows. Drains rise to bands above the devices and sources drop to
 # bands below. Gates go above the drains, or with flip (cells upside down)
 # below the sources, which leaves the drain bands on top of the row.
@@ -437,7 +455,11 @@ proc mos_row {y0 kind items {flip 0} {caps {}} {x0 0.0}} {
     }
 
     foreach entry $placed origin $xs {
-        place [lindex $entry 1] [lindex $entry 0] $origin $ydev $flip
+        if {[lindex $entry 0] eq "dummy"} {
+            dummy_poly [lindex $entry 1] $origin $ydev $sign
+        } else {
+            place [lindex $entry 1] [lindex $entry 0] $origin $ydev $flip
+        }
     }
     tap_strip $kind [expr {$x0 - 0.6}] [expr {$right + 0.6}] $ytap
     if {$kind eq "pmos"} {
@@ -448,6 +470,7 @@ proc mos_row {y0 kind items {flip 0} {caps {}} {x0 0.0}} {
     # Narrow devices: their contact pads alone are under the minimum areas
     foreach entry $placed origin $xs {
         lassign $entry inst cell
+        if {$inst eq "dummy"} continue
         set info $::cellinfo($cell)
         set cy [expr {$ydev + $sign * [dict get $info column_y]}]
         foreach cx [dict get $info columns] {
@@ -455,22 +478,7 @@ proc mos_row {y0 kind items {flip 0} {caps {}} {x0 0.0}} {
                 rect metal1 [expr {$origin + $cx - 0.15}] [expr {$cy - $sign * 0.35}] \
                     [expr {$origin + $cx + 0.15}] [expr {$cy + $sign * 0.05}]
             }
-            if {$inst eq "dummy"} {
-                rect metal2 [expr {$origin + $cx - 0.1}] [expr {$cy - 0.4}] \
-                    [expr {$origin + $cx + 0.1}] [expr {$cy + 0.4}]
-            }
         }
-    }
-
-    # dummies: every terminal on one Metal1 plate, tied to the tap strip
-    foreach entry $placed origin $xs {
-        lassign $entry inst cell
-        if {$inst ne "dummy"} continue
-        set info $::cellinfo($cell)
-        set columns [dict get $info columns]
-        rect metal1 [expr {$origin + [lindex $columns 0] - 0.1}] $ytap \
-            [expr {$origin + [lindex $columns end] + 0.1}] \
-            [expr {$ydev + $sign * ([dict get $info gate_y] + 0.1)}]
     }
 
     # absolute y
@@ -760,11 +768,10 @@ proc unit_array {y0 params map names places {gate_net ibias_dac}} {
         array unset drain
         foreach code $row {
             set xc [expr {$x0 + $c * $pitch_x}]
-            place $cell u_${r}_$c $xc $yc
             if {$code eq "-"} {
-                rect metal1 [expr {$xc + $drain_x - 0.1}] [expr {$yc - $wf / 2.0}] \
-                    [expr {$xc + $source_x + 0.1}] [expr {$yc + $gate_y + 0.1}]
+                dummy_poly $cell $xc $yc 1
             } else {
+                place $cell u_${r}_$c $xc $yc
                 set net [dict get $names $code]
                 if {[lsearch $nets $net] < 0} {lappend nets $net}
                 lappend drain($net) [expr {$xc + $drain_x}]
