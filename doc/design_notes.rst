@@ -207,6 +207,19 @@ fast nets (trim, out, bb and the junction nodes) have trunks over the
 amplifier rows, at least 1.5 um from any other fast trunk. Magic writes rppd
 without EXTBlock, so tools/extblock.py adds it to each rppd cell in the GDS.
 
+Every dummy, MOS and resistor alike, is drawn as its device's poly alone
+and left floating, inside the same well and at the same pitch as the
+devices beside it. Each device is its own kit cell with its own diffusion,
+so a dummy never shared diffusion with its neighbour and what it gives them
+is the poly pattern and the well edge. Drawn as transistors, the 75 MOS
+dummies came out of the extraction as devices with every terminal on one
+net, and ngspice evaluated them at every step: they were 75 of the core's
+308 MOS and a quarter of the CPU time of every whole-chain run (calibrate
+at tt, 124 against 93 s of analysis on the same deck with them taken out,
+same done time and code). With poly dummies DRC and LVS still pass, the
+core's bandwidth at slow_cold went from 602.0 to 602.8 MHz (bandwidth),
+and calibrate at tt gives the same done time (756.1 ns) and code (26).
+
 The extraction costs about 23% of the schematic's bandwidth at every corner
 (``signoff run signoff/mt_core.toml`` against ``signoff sim
 signoff/mt_core.toml bandwidth --schematic``, same netlists, schematic without
