@@ -41,6 +41,13 @@ class Eye(unittest.TestCase):
         self.assertAlmostEqual(delay / BIT, 0.75, delta=1 / 32)
         self.assertAlmostEqual(height, 0.2, delta=0.002)
 
+    def test_flat_topped_eye_is_sampled_in_its_middle(self):
+        times, values = nrz(self.sent, self.start, 0.75 * BIT, 0.1)
+        limited = [max(-0.06, min(0.06, v)) for v in values]
+        delay, height = readers.eye_opening(times, limited, self.start, BIT, self.sent)
+        self.assertAlmostEqual(delay / BIT, 0.75, delta=1 / 32)
+        self.assertAlmostEqual(height, 0.12, delta=0.001)
+
     def test_half_amplitude_halves_the_opening(self):
         times, values = nrz(self.sent, self.start, 0.75 * BIT, 0.05)
         _, height = readers.eye_opening(times, values, self.start, BIT, self.sent)
@@ -50,6 +57,13 @@ class Eye(unittest.TestCase):
         times, values = nrz(self.sent, self.start, 0.75 * BIT, 0.1)
         _, height = readers.eye_opening(times, [-v for v in values], self.start, BIT, self.sent)
         self.assertLess(height, -0.1)
+
+    def test_centring_moves_to_the_crossings(self):
+        times, values = nrz(self.sent, self.start, 0.75 * BIT, 0.1)
+        delay = readers.centre_on_crossings(times, values, self.start, BIT, self.sent, 0.6 * BIT)
+        self.assertAlmostEqual(delay / BIT, 0.75, delta=0.01)
+        delay = readers.centre_on_crossings(times, values, self.start, BIT, self.sent, 0.9 * BIT)
+        self.assertAlmostEqual(delay / BIT, 0.75, delta=0.01)
 
     def test_pattern_without_zeros_fails(self):
         with self.assertRaises(MeasurementError):

@@ -65,7 +65,12 @@ def link_eye(path, rate_mbps, bits=32, max_latency_bits=3, steps_per_bit=32):
     sent = prbs7(bits)
     bit_time = 1e-6 / rate_mbps
     delay, height = eye_opening(times, differential, start, bit_time, sent, max_latency_bits, steps_per_bit)
+    # a closed eye has no crossings to centre on
+    if height > 0:
+        delay = centre_on_crossings(times, differential, start, bit_time, sent, delay)
     instants = [start + delay + (k + 0.5) * bit_time for k in range(bits)]
+    samples = [value_at(times, differential, instant) for instant in instants]
+    height = min(v for v, bit in zip(samples, sent) if bit) - max(v for v, bit in zip(samples, sent) if not bit)
     return times, differential, instants, sent, height
 
 
@@ -73,20 +78,57 @@ def eye_opening(times, values, start, bit_time, sent, max_latency_bits=3, steps_
     """(delay, height): the sampling delay after start that opens the eye most, and its opening.
 
     The opening is the lowest sample of a one less the highest sample of a zero, so a
-    closed or inverted eye gives a negative height.
+    closed or inverted eye gives a negative height. A limited chain gives a flat top
+    over a range of delays, so we take the middle of the widest run within 1% of the best.
     """
     if bit_time <= 0 or not any(sent) or all(sent):
         raise MeasurementError("the pattern needs ones and zeros and a positive bit time")
-    best = None
+    heights = []
     for step in range(max_latency_bits * steps_per_bit + 1):
         delay = bit_time * step / steps_per_bit
         samples = [value_at(times, values, start + delay + (k + 0.5) * bit_time) for k in range(len(sent))]
         ones = [value for value, bit in zip(samples, sent) if bit]
         zeros = [value for value, bit in zip(samples, sent) if not bit]
-        height = min(ones) - max(zeros)
-        if best is None or height > best[1]:
-            best = (delay, height)
-    return best
+        heights.append(min(ones) - max(zeros))
+    best = max(heights)
+    near = best - 0.01 * abs(best)
+    widest, run_start = (0, 1), None
+    for step, height in enumerate(heights + [None]):
+        if height is not None and height >= near:
+            if run_start is None:
+                run_start = step
+        elif run_start is not None:
+            if step - run_start > widest[1] - widest[0]:
+                widest = (run_start, step)
+            run_start = None
+    middle = (widest[0] + widest[1] - 1) // 2
+    return bit_time * middle / steps_per_bit, heights[middle]
+
+
+def centre_on_crossings(times, values, start, bit_time, sent, delay):
+    """The delay moved so that the bit boundaries fall on the mean crossing of the mid level.
+
+    The mid level is halfway between the ones and zeros sampled at delay. Each edge of
+    the pattern is looked for within half a bit of its boundary.
+    """
+    samples = [value_at(times, values, start + delay + (k + 0.5) * bit_time) for k in range(len(sent))]
+    ones = [v for v, bit in zip(samples, sent) if bit]
+    zeros = [v for v, bit in zip(samples, sent) if not bit]
+    level = (sum(ones) / len(ones) + sum(zeros) / len(zeros)) / 2
+    offsets = []
+    for k in range(1, len(sent)):
+        if sent[k] == sent[k - 1]:
+            continue
+        boundary = start + delay + k * bit_time
+        rising = sent[k] == 1
+        found = [t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+                 for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:])
+                 if boundary - bit_time / 2 <= t0 <= boundary + bit_time / 2
+                 and (v0 < level <= v1 if rising else v0 > level >= v1)]
+        if not found:
+            raise MeasurementError(f"no crossing of {level:g} within half a bit of {boundary:g} s")
+        offsets.append(min(found, key=lambda t: abs(t - boundary)) - boundary)
+    return delay + sum(offsets) / len(offsets)
 
 
 def fold(times, values, instants, bit_time):
