@@ -80,7 +80,7 @@ xlogic clk_source rstn_source level1_source level0_source sample_source
 + bias_ok data code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic round_logic
 + mute done vdd_logic 0 mt_logic_harness
 
-.option method=gear reltol=1e-4 itl2=400
+.option method=gear reltol=1e-3 itl2=400
 .control
 set wr_singlescale
 set wr_vecnames
@@ -140,7 +140,10 @@ def session(vdd, temp, step):
         plan.append(("held_other_end", "held", OTHER_END[temp]))
     # A .dc right after the uic transient fails its first operating point, so the
     # circuit is reset first. The run keeps its mismatch draw across reset.
-    commands = [held_bits(vdd), "reset", f"alter vselect dc = {vdd}", "alter vheldround dc = 0"]
+    # The calibration only has to decide six bits, and at reltol 1e-3 its transient
+    # takes 40% fewer steps and held the same codes; the sweeps that measure the
+    # offsets go back to 1e-4.
+    commands = [held_bits(vdd), "reset", "option reltol=1e-4", f"alter vselect dc = {vdd}", "alter vheldround dc = 0"]
     commands += [sweep(name, code, vdd, at, step) for name, code, at in plan]
     head, tail = deck(vdd).split(".endc", 1)
     return head + "\n".join(commands) + "\n.endc" + tail, [name for name, _, _ in plan]
