@@ -52,12 +52,10 @@ module mt_chain (
         return limit_mv * $tanh(gain * input_mv / limit_mv);
     endfunction
 
-    // Trim DAC at stage 1's output, zero at mid code with the rounding unit off
+    // Trim DAC at stage 1's output: the array steers 2 code - 63 units, and the
+    // rounding unit adds one on its own side
     function automatic real dac_mv(logic [5:0] setting, logic rounding);
-        real steps;
-        steps = real'(int'(setting)) - 32.0;
-        return (steps >= 0.0 ? DAC_STEP_UP_MV : DAC_STEP_DOWN_MV) * steps
-               + (rounding === 1'b1 ? DAC_ROUND_MV : 0.0);
+        return DAC_STEP_MV * (real'(int'(setting)) - 31.5) + (rounding === 1'b1 ? DAC_ROUND_MV : 0.0);
     endfunction
 
     initial begin

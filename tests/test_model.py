@@ -1,0 +1,252 @@
+"""Known-answer tests of the chain model bench: its fits on synthetic runs, its
+reading of the model's output, and the model itself under Verilator."""
+
+import math
+import shutil
+import tempfile
+import unittest
+from pathlib import Path
+
+from mtmeas import chain_model, fit, model, model_sweep
+from mtmeas.prbs import prbs7
+from mtmeas.waveform import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+class CarrierRun(unittest.TestCase):
+    """A carrier record built from a known detector, known edges and a known swing."""
+
+    K2, PSAT, RISE, FALL, SWING = 19000.0, 0.0125, 90e-12, 110e-12, 0.4
+
+    def table(self, sign=1.0):
+        levels = {name: fit.detector_mv(fit.dbm_to_mw(-25.0 + step), self.K2, self.PSAT) / 1e3
+                  for name, step in model.STEPS_DB.items()}
+        changes = [(model.ON_NS, levels["nominal"], self.RISE), (model.OFF_NS, 0.0, self.FALL),
+                   (model.WEAK_NS, levels["weak"], self.RISE), (model.STRONG_NS, levels["strong"], self.RISE)]
+        starts, value = [], 0.0
+        for (at, level, tau), (next_at, _, _) in zip(changes, changes[1:] + [(model.STOP_NS, 0.0, 1.0)]):
+            starts.append(value)
+            value = level + (value - level) * math.exp(-(next_at - at) * 1e-9 / tau)
+        times, baseband, differential = [], [], []
+        for index in range(int(model.STOP_NS * 1000) + 1):
+            t = index * 1e-12
+            value = 0.0
+            for (at, level, tau), start in zip(changes, starts):
+                if t >= at * 1e-9:
+                    value = level + (start - level) * math.exp(-(t - at * 1e-9) / tau)
+            ripple = 0.2 * value * math.sin(2 * math.pi * 60e9 * t)
+            times.append(t)
+            baseband.append(sign * (value + ripple))
+            on = model.ON_NS * 1e-9 <= t < model.OFF_NS * 1e-9
+            differential.append(0.008 + (self.SWING if on else 0.0))
+        return {"time": times, "differential": differential, "baseband": baseband}
+
+    def test_known_detector_edges_and_swing_come_back(self):
+        result = model.carrier_fits(self.table(), -25.0)
+        self.assertAlmostEqual(result["k2"] / self.K2, 1.0, places=2)
+        self.assertAlmostEqual(result["psat"] / self.PSAT, 1.0, places=2)
+        self.assertAlmostEqual(result["rise_ps"] / 90.0, 1.0, delta=0.05)
+        self.assertAlmostEqual(result["fall_ps"] / 110.0, 1.0, delta=0.05)
+        self.assertAlmostEqual(result["swing_mv"], 400.0, delta=2.0)
+
+    def test_envelope_of_the_wrong_sign_fails(self):
+        with self.assertRaises(MeasurementError):
+            model.carrier_fits(self.table(sign=-1.0), -25.0)
+
+
+class StaticRun(unittest.TestCase):
+    """DC sweeps, an .ac and the code points of a chain with known stages."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def write(self, gain1=3.0):
+        def stage1(x):
+            return fit.tanh_stage(x, gain1, 650.0, 2.0)
+
+        def stage2(x):
+            return fit.tanh_stage(x, 3.6, 850.0, 0.5, "input")
+
+        frequencies = [1e6 * 10 ** (index / 40) for index in range(174)]
+        rows = []
+        for f in frequencies:
+            baseband = 1 / math.sqrt(1 + (f / 2e9) ** 2)
+            first = baseband * 3.0 / math.sqrt(1 + (f / 1.1e9) ** 2)
+            rows.append((f, baseband, first, first * 3.6 / math.sqrt(1 + (f / 2.3e9) ** 2)))
+        write_table(self.folder / "response.txt", ["frequency", "baseband", "stage1", "stage2"], rows)
+
+        rows = []
+        for index in range(121):
+            x = -300.0 + 5.0 * index
+            rows.append((-x / 1e3, x / 1e3, stage1(x) / 1e3, stage2(stage1(x)) / 1e3))
+        write_table(self.folder / "stage1_sweep.txt", ["v-sweep", "baseband", "stage1", "differential"], rows)
+
+        rows = []
+        for index in range(301):
+            x = -280.0 + 560.0 * index / 300
+            out = stage2(x)
+            rows.append(((index - 150) * 1e-6, x / 1e3, out / 1e3, 1.2 if out > -1.5 else 0.0))
+        write_table(self.folder / "stage2_sweep.txt", ["i-sweep", "stage1", "differential", "v(data)"], rows)
+
+        mid = 2.0 + 4.6 / 2
+        log = {"mid_stage1": mid, "mid_out": stage2(mid), "mid_baseband": 0.0,
+               "code0_stage1": mid - 32 * 4.6, "code63_stage1": mid + 31 * 4.6, "round32_stage1": mid - 2.3}
+        return "".join(f"{name} = {value / 1e3:.7e}\n" for name, value in log.items())
+
+    def test_known_chain_comes_back(self):
+        log = self.write()
+        result = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0)
+        gain1, limit1, offset1, _ = result["stage1"]
+        gain2, limit2, offset2, _ = result["stage2"]
+        self.assertAlmostEqual(gain1, 3.0, places=2)
+        self.assertAlmostEqual(limit1, 650.0, delta=2.0)
+        self.assertAlmostEqual(gain2, 3.6, places=2)
+        self.assertAlmostEqual(limit2, 850.0, delta=3.0)
+        self.assertAlmostEqual(result["stage1_pole"], 1100.0, delta=15.0)
+        self.assertAlmostEqual(result["stage2_pole"], 2300.0, delta=30.0)
+        self.assertAlmostEqual(result["step_mv"], 4.6, places=6)
+        self.assertAlmostEqual(result["round_mv"], -2.3, places=6)
+        # tanh1(0) is zero, so the offset is the fitted 2 mV plus stage 2's 0.5 mV
+        self.assertAlmostEqual(result["chain_offset_mv"], 2.5, places=2)
+        self.assertAlmostEqual(result["trip_mv"], -1.5, delta=0.2)
+
+    def test_inverting_stage_is_refused(self):
+        log = self.write(gain1=-3.0)
+        static = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0)
+        carrier = {"k2": 19000.0, "psat": 0.0125, "rise_ps": 90.0, "fall_ps": 100.0}
+        with self.assertRaises(MeasurementError):
+            model.parameters(carrier, static, {"delay_ps": 500.0, "charge_mv_ps": 3000.0})
+
+    def test_missing_printed_value_fails(self):
+        log = self.write()
+        with self.assertRaises(MeasurementError):
+            model.static_fits(self.folder, log.replace("code63_stage1", "code62_stage1"), 1.2, top_envelope_mv=180.0)
+
+    def test_missing_sweep_fails(self):
+        log = self.write()
+        (self.folder / "stage2_sweep.txt").unlink()
+        with self.assertRaises(MeasurementError):
+            model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0)
+
+
+class SlicerRun(unittest.TestCase):
+    def test_known_delay_law_comes_back(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        _, events, stop = model.slicer_steps()
+        flips = [(crossing + (400.0 + 3000.0 / overdrive) / 1e3, rising) for crossing, overdrive, rising in events]
+        rows, state = [], 0.0
+        for index in range(int(stop * 100) + 1):
+            t = index * 0.01
+            for when, rising in flips:
+                if t >= when:
+                    state = 1.2 if rising else 0.0
+            rows.append((t * 1e-9, 0.0, state))
+        write_table(folder / "slicer_steps.txt", ["time", "input", "v(data)"], rows)
+        result = model.slicer_fits(folder, events, 1.2)
+        self.assertAlmostEqual(result["delay_ps"], 400.0, delta=10.0)
+        self.assertAlmostEqual(result["charge_mv_ps"] / 3000.0, 1.0, delta=0.03)
+
+
+class ModelOutput(unittest.TestCase):
+    def test_clean_pattern_has_no_errors(self):
+        results = chain_model.parse((CASES / "model_output.txt").read_text())
+        self.assertEqual(chain_model.pattern_errors(results["patterns"][-25.0]), 0)
+
+    def test_flipped_bit_is_one_error(self):
+        results = chain_model.parse((CASES / "model_output.txt").read_text())
+        self.assertEqual(chain_model.pattern_errors(results["patterns"][-30.0]), 1)
+
+    def test_calibration_record_is_read(self):
+        results = chain_model.parse((CASES / "model_output.txt").read_text())
+        record = results["calibrations"][0]
+        self.assertEqual(record["code"], 29.0)
+        self.assertEqual(record["offset_mv"], -12.5)
+
+    def test_garbled_output_fails(self):
+        with self.assertRaises(MeasurementError):
+            chain_model.parse((CASES / "model_output_garbled.txt").read_text())
+
+    def test_unfinished_pattern_fails(self):
+        text = (CASES / "model_output.txt").read_text()
+        with self.assertRaises(MeasurementError):
+            chain_model.parse(text[:text.index("pattern_end")])
+
+    def test_parameters_round_trip_and_missing_one_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        values = chain_model.read_parameters(CASES / "model_params.svh")
+        chain_model.write_parameters(folder / "copy.svh", values, "copy for a test")
+        self.assertEqual(chain_model.read_parameters(folder / "copy.svh"), values)
+        text = (CASES / "model_params.svh").read_text()
+        (folder / "short.svh").write_text(text.replace("localparam real SLICER_TRIP_MV", "// SLICER_TRIP_MV"))
+        with self.assertRaises(MeasurementError):
+            chain_model.read_parameters(folder / "short.svh")
+        with self.assertRaises(MeasurementError):
+            chain_model.read_parameters(folder / "absent.svh")
+
+
+@unittest.skipIf(shutil.which("verilator") is None, "verilator is not installed")
+class ChainModel(unittest.TestCase):
+    """The model itself: its burst against its own equations, and a clean pattern."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp())
+        cls.binary = chain_model.build(cls.folder, CASES / "model_params.svh")
+        cls.values = chain_model.read_parameters(CASES / "model_params.svh")
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def expected_swing(self, pin_dbm):
+        values = self.values
+        envelope = fit.detector_mv(fit.dbm_to_mw(pin_dbm), values["DETECTOR_K2_MV_PER_MW"], values["DETECTOR_PSAT_MW"])
+        quiet = values["CHAIN_OFFSET_MV"] + values["DAC_STEP_MV"] * 0.5
+        loud = quiet + fit.tanh_stage(envelope, values["STAGE1_GAIN"], values["STAGE1_LIMIT_MV"])
+        return (fit.tanh_stage(loud, values["STAGE2_GAIN"], values["STAGE2_LIMIT_MV"])
+                - fit.tanh_stage(quiet, values["STAGE2_GAIN"], values["STAGE2_LIMIT_MV"]))
+
+    def test_burst_raises_the_slicer_input_by_the_equations(self):
+        text = chain_model.run(self.binary, {"swing_only": 1, "swing_dbm": -25.0}, self.folder / "swing.log")
+        times, values = chain_model.parse(text)["swings"][-25.0]
+        swing = chain_model.swing_mv(times, values)
+        self.assertGreater(swing, 0)
+        self.assertAlmostEqual(swing / self.expected_swing(-25.0), 1.0, delta=0.01)
+
+    def test_pattern_at_minus_25_dbm_is_clean_and_weak_carrier_is_not(self):
+        text = chain_model.run(self.binary, {"level": 3, "pin_first": -45, "pin_last": -25},
+                               self.folder / "pattern.log")
+        results = chain_model.parse(text)
+        self.assertEqual(results["calibrations"][0]["done"], 1.0)
+        self.assertEqual(chain_model.pattern_errors(results["patterns"][-25.0]), 0)
+        self.assertGreater(chain_model.pattern_errors(results["patterns"][-45.0]), 0)
+
+
+class Reach(unittest.TestCase):
+    def test_reach_follows_the_dac_through_stage_2(self):
+        values = {"CHAIN_OFFSET_MV": 0.0, "DAC_STEP_MV": 4.0, "STAGE2_GAIN": 3.0, "STAGE2_LIMIT_MV": 600.0}
+        low, high = model_sweep.slicer_reach_mv(values)
+        self.assertAlmostEqual(high, 600.0 * math.tanh(3.0 * 126.0 / 600.0))
+        self.assertAlmostEqual(low, -high)
+        values["CHAIN_OFFSET_MV"] = 20.0
+        low, high = model_sweep.slicer_reach_mv(values)
+        self.assertGreater(high, -low)
+
+
+class Bits(unittest.TestCase):
+    def test_case_pattern_is_prbs7(self):
+        # The case file's clean pattern was written from these bits
+        self.assertEqual(prbs7(8), [1, 1, 1, 1, 1, 1, 1, 0])
+
+
+if __name__ == "__main__":
+    unittest.main()
