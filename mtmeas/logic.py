@@ -162,14 +162,15 @@ def main(argv=None):
     folder = out_dir(args.out, f"logic_{args.part}")
     try:
         if args.part == "reset":
-            figures = reset_test(folder, Path(args.rtl))
+            figures = reset_test(folder, Path(args.rtl).resolve())
         elif args.part == "bench":
-            figures = bench(folder, Path(args.rtl), Path(args.model), model_params(args.corner))
+            figures = bench(folder, Path(args.rtl).resolve(), Path(args.model).resolve(), model_params(args.corner))
         else:
-            mutants(folder, Path(args.model), model_params(args.corner))
+            mutants(folder, Path(args.model).resolve(), model_params(args.corner))
             return 0
     except MeasurementError as error:
-        print(f"{args.part} not measured: {error}", file=sys.stderr)
+        what = "failed" if args.part == "mutants" else "not measured"
+        print(f"{args.part} {what}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")

@@ -10,6 +10,7 @@ module mt_cal_bench;
     localparam real DONE_LIMIT_NS = 1000.0;
     localparam real BIAS_DELAY_NS = 40.0;
     localparam real LATE_BIAS_NS = 190.0;
+    localparam real BIAS_HELD = -1.0;
     localparam real PROBE_SETTLE_NS = 12.0;
     localparam int  LATE_SLICER_NS = 35;
     localparam real RATE_MBPS = 622.0;
@@ -121,6 +122,7 @@ module mt_cal_bench;
     // Code changes during a search: none before bias_ok has settled, then one bit at a time
     int   cycle = 0;
     int   bias_cycle = -1;
+    int   release_cycle = -1;
     int   changes = 0;
     int   change_cycles [$];
     logic [5:0] last_code = MID_CODE;
@@ -140,6 +142,9 @@ module mt_cal_bench;
     task automatic check_search_timing(input bit expect_changes);
         if (expect_changes) check(change_cycles.size() > 0, "the search moved the code");
         if (change_cycles.size() > 0) begin
+            check(change_cycles[0] - release_cycle >= 2 * SYNC_CYCLES + SETTLE_CYCLES + BIT_CYCLES,
+                  $sformatf("first code change %0d cycles after reset release, at least %0d",
+                            change_cycles[0] - release_cycle, 2 * SYNC_CYCLES + SETTLE_CYCLES + BIT_CYCLES));
             check(bias_cycle >= 0 && change_cycles[0] - bias_cycle >= SYNC_CYCLES + SETTLE_CYCLES + BIT_CYCLES,
                   $sformatf("first code change %0d cycles after bias_ok, at least %0d",
                             change_cycles[0] - bias_cycle, SYNC_CYCLES + SETTLE_CYCLES + BIT_CYCLES));
@@ -178,14 +183,19 @@ module mt_cal_bench;
         return (reference_mv[high] - reference_mv[low]) / real'(high - low);
     endfunction
 
-    // Reset, release, bias_ok after a delay, and wait for done
+    // Reset, release, bias_ok after a delay or held high throughout, and wait for done
     real released_ns;
 
     task automatic start_calibration(input real bias_delay_ns);
         rst_n = 1'b0;
-        bias_ok = 1'b0;
         carrier_bit = 1'b0;
-        bias_cycle = -1;
+        if (bias_delay_ns < 0.0) begin
+            bias_ok = 1'b1;
+            bias_cycle = cycle;
+        end else begin
+            bias_ok = 1'b0;
+            bias_cycle = -1;
+        end
         changes = 0;
         change_cycles.delete();
         #(3.0 * CLOCK_NS + 3.0);
@@ -193,9 +203,12 @@ module mt_cal_bench;
         monitoring = 1'b1;
         rst_n = 1'b1;
         released_ns = $realtime;
-        fork
-            #(bias_delay_ns) bias_ok = 1'b1;
-        join_none
+        release_cycle = cycle;
+        if (bias_delay_ns >= 0.0) begin
+            fork
+                #(bias_delay_ns) bias_ok = 1'b1;
+            join_none
+        end
     endtask
 
     task automatic wait_done();
@@ -210,6 +223,14 @@ module mt_cal_bench;
         repeat (2) @(negedge clk);
         check(round === 1'b0, "rounding unit off once done");
     endtask
+
+    // A search that ends at either rail is out of range
+    function automatic void report_rail();
+        if (code == 0 || code == 63) begin
+            out_of_range++;
+            $display("out of range: %s holds code %0d", case_name, code);
+        end
+    endfunction
 
     // Held code against the reference: nearest code, moved down by the threshold step
     task automatic check_held_code(input int strap, input bit rail_expected);
@@ -227,10 +248,7 @@ module mt_cal_bench;
         end
         if (strap > 0 && ideal > 0)
             check(reference_mv[code] < reference_mv[ideal], "threshold step toward data = 0");
-        if (code == 0 || code == 63) begin
-            out_of_range++;
-            $display("out of range: %s ends at code %0d", case_name, code);
-        end
+        report_rail();
         check((code == 0 || code == 63) == rail_expected,
               rail_expected ? "search ends at a rail" : "search ends inside the range");
     endtask
@@ -349,16 +367,16 @@ module mt_cal_bench;
             check_held_code(strap, strap >= 2);
         end
 
-        // Reset in the middle of a search restarts it with mute high
+        // Reset in the middle of a search restarts it with mute high; bias_ok stays up
         case_name = "reset during search";
         extra_offset_mv = offset_for(47.7);
         level = 2'd0;
-        start_calibration(BIAS_DELAY_NS);
+        start_calibration(BIAS_HELD);
         wait (changes >= 2);
         #7.0 rst_n = 1'b0;
         #1.0 check(at_reset_state(), "reset state at once after a reset during the search");
         case_name = "calibration after a reset during search";
-        calibrate(offset_for(12.6), 0, BIAS_DELAY_NS);
+        calibrate(offset_for(12.6), 0, BIAS_HELD);
         check_search_timing(1'b1);
         check_held_code(0, 1'b0);
 
@@ -384,7 +402,8 @@ module mt_cal_bench;
         check(at_reset_state(), "reset state after a reset during data");
         check(carrier === 1'b0, "carrier off once muted");
         case_name = "calibration after a reset during data";
-        calibrate(offset_for(29.8), 1, BIAS_DELAY_NS);
+        calibrate(offset_for(29.8), 1, BIAS_HELD);
+        check_search_timing(1'b1);
         check(int'(code) == held, $sformatf("same code after the reset (%0d, before %0d)", code, held));
 
         // Slicer stuck at each rail: the search ends at the far end and says so
@@ -396,20 +415,14 @@ module mt_cal_bench;
         wait_done();
         check_search_timing(1'b1);
         check(code === 6'd0, "stuck-high slicer ends at code 0");
-        if (code == 0 || code == 63) begin
-            out_of_range++;
-            $display("out of range: %s ends at code %0d", case_name, code);
-        end
+        report_rail();
         case_name = "slicer stuck low";
         source = STUCK_LOW;
         start_calibration(BIAS_DELAY_NS);
         wait_done();
         check_search_timing(1'b1);
         check(code === 6'd63, "stuck-low slicer ends at code 63");
-        if (code == 0 || code == 63) begin
-            out_of_range++;
-            $display("out of range: %s ends at code %0d", case_name, code);
-        end
+        report_rail();
 
         // A slicer that answers 35 ns after each code change is still read right
         case_name = "slicer late by 35 ns";
