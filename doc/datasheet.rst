@@ -235,8 +235,9 @@ an idle input reads as 0. The step is set by the level[1:0] strap:
 The default strap is level 3 (6 LSB), which every link and calibrate bench
 uses. The error counts come from the design notes, section "Threshold settings
 at -15 dBm". A search that ends at code 0 or 63 means that the offset lies
-outside the DAC's span. mt_cal does not flag it, so a test should read
-code[5:0] once done is high.
+outside the DAC's span, and mt_cal does not flag it. With the default strap
+such a search leaves a held code of 0 or 57 on code[5:0], which a production
+test can read once done is high.
 
 Expected ranges
 ---------------
@@ -328,7 +329,9 @@ in the caption.
 
    Eye at the slicer input (in_p - in_n) at slow_hot, -25 dBm, 622 Mb/s, over
    the 30 inner bits of the PRBS7 pattern after calibration, ones in blue and
-   zeros in red. Link bench, extracted core,
+   zeros in red, centred on the mean crossing. The opening is 268 mV at the
+   centre, and the run received all 32 bits without error. Link bench,
+   extracted core,
    ``signoff sim signoff/mirrortrim.toml link --corner slow_hot --at
    pin_dbm=-25 --at rate_mbps=622``, drawn by tools/plots/eye.py.
 
@@ -350,6 +353,12 @@ in the caption.
    150 uA (slow_hot). detector_bias bench, schematic mt_detector and input
    network fed from a kit PMOS mirror, ``signoff sim signoff/mirrortrim.toml
    detector_bias --corner tt,slow_hot``, drawn by tools/plots/detector_bias.py.
+
+The sensitivity sweep from -35 to -15 dBm and the calibration over swept
+offsets come from the model. ``make plots`` draws them from doc/sensitivity.csv
+and doc/calibration.csv, which the model's make targets write, with
+tools/plots/sensitivity.py and tools/plots/calibration.py. This revision has
+neither table, so those two plots are not drawn yet.
 
 .. figure:: mt_core.png
 
