@@ -106,7 +106,7 @@ def build_bench(folder, rtl=RTL, model=MODEL, params=None):
 def bench(folder, rtl=RTL, model=MODEL, params=None):
     binary = build_bench(folder, rtl, model, params)
     output = run([str(binary)], folder, folder / "bench.log", "logic bench")
-    return {"failures": read_figure(output, "failures"), "checks": read_figure(output, "checks")}
+    return {name: read_figure(output, name) for name in ("failures", "checks", "out_of_range")}
 
 
 # Mutants of mt_cal against the bench

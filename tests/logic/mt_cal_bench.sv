@@ -224,7 +224,7 @@ module mt_cal_bench;
         check(round === 1'b0, "rounding unit off once done");
     endtask
 
-    // A search that ends at either rail is out of range
+    // A held code at either rail is out of range
     function automatic void report_rail();
         if (code == 0 || code == 63) begin
             out_of_range++;
