@@ -27,6 +27,7 @@ def main():
         axes.axhline(bar, color="black", lw=0.8, ls="--")
     corner, offset, residual = readers.worst_residual(records)
     print(f"worst_residual_mv = {residual:.2f} at {corner}, offset {offset:g} mV")
+    print(f"table: {readers.origin(args.table) or 'no generated line'}")
     axes.set_xlabel("offset before calibration (mV)")
     axes.set_ylabel("residual after calibration (mV)")
     axes.legend(fontsize=7)

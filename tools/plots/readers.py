@@ -237,24 +237,37 @@ CALIBRATION_COLUMNS = ["corner", "offset_mv", "code", "residual_mv", "in_range"]
 
 
 def _csv_rows(path, columns):
+    """(path, [(line number, {column: text})]), after any '#' lines above the header."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-    with open(path, newline="") as stream:
-        reader = csv.reader(stream)
-        header = next(reader, None)
-        if header is None or [word.strip() for word in header] != columns:
-            raise MeasurementError(f"{path}: the header is not {','.join(columns)}")
-        rows = []
-        for number, words in enumerate(reader, start=2):
-            if not any(word.strip() for word in words):
-                continue
-            if len(words) != len(columns):
-                raise MeasurementError(f"{path}:{number}: {len(words)} fields under {len(columns)} columns")
-            rows.append((number, dict(zip(columns, (word.strip() for word in words)))))
+    lines = path.read_text().splitlines()
+    first = 0
+    while first < len(lines) and lines[first].startswith("#"):
+        first += 1
+    reader = csv.reader(lines[first:])
+    header = next(reader, None)
+    if header is None or [word.strip() for word in header] != columns:
+        raise MeasurementError(f"{path}: the header is not {','.join(columns)}")
+    rows = []
+    for number, words in enumerate(reader, start=first + 2):
+        if not any(word.strip() for word in words):
+            continue
+        if len(words) != len(columns):
+            raise MeasurementError(f"{path}:{number}: {len(words)} fields under {len(columns)} columns")
+        rows.append((number, dict(zip(columns, (word.strip() for word in words)))))
     if not rows:
         raise MeasurementError(f"{path}: no data rows")
     return path, rows
+
+
+def origin(path):
+    """The '#' line at the top of a generated table, which names the command and revision."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    first = path.read_text().split("\n", 1)[0]
+    return first.lstrip("#").strip() if first.startswith("#") else ""
 
 
 def _number(path, number, row, name, whole=False):
@@ -289,7 +302,10 @@ def sensitivity_table(path):
 
 
 def error_free_floor(records, corner, level):
-    """Lowest input power from which every point of the sweep up to -25 dBm is error-free."""
+    """Lowest input power from which every point of the sweep up to -25 dBm is error-free.
+
+    None when -25 dBm itself has bit errors.
+    """
     points = sorted((r["pin_dbm"], r["bit_errors"]) for r in records if r["corner"] == corner and r["level"] == level)
     if not any(pin >= -25 for pin, _ in points) or not any(pin <= -25 for pin, _ in points):
         raise MeasurementError(f"the sweep at {corner}, level {level} does not reach -25 dBm from both sides")
@@ -298,18 +314,16 @@ def error_free_floor(records, corner, level):
         if errors:
             break
         floor = pin
-    if floor is None:
-        raise MeasurementError(f"bit errors at -25 dBm at {corner}, level {level}")
     return floor
 
 
 def worst_floor(records, level):
-    """(corner, floor) of the corner that needs the most input power to be error-free."""
+    """(corner, floor) of the corner that needs the most input power, or is not error-free at -25 dBm."""
     corners = sorted({r["corner"] for r in records if r["level"] == level})
     if not corners:
         raise MeasurementError(f"no sweep at level {level}")
     floors = [(corner, error_free_floor(records, corner, level)) for corner in corners]
-    return max(floors, key=lambda pair: pair[1])
+    return max(floors, key=lambda pair: math.inf if pair[1] is None else pair[1])
 
 
 def calibration_table(path):
