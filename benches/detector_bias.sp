@@ -79,7 +79,7 @@ while k < points
   let k = k + 1
 end
 
-* figures at the design current of 50 uA
+* figures at 50 uA, the design current, and at 100 uA (the fifth and seventh points)
 let env_50u_mv = envelope_mv[4]
 let bb_pole_50u_ghz = pole_ghz[4]
 let env_100u_mv = envelope_mv[6]
