@@ -1,9 +1,10 @@
 // Real-number model of the mirrortrim receive chain, with the transistors' polarity.
 // A burst raises bb_n - bb_p by the detector's k2 P / (1 + P / Psat), two tanh
 // limiters with their poles carry it to the slicer, and the trim DAC and the
-// chain's offset add at stage 1's output (trim_p - trim_n). The slicer flips once
-// its overdrive, integrated from the crossing, reaches a fixed charge, and then
-// after a fixed delay, so a small overdrive answers late.
+// chain's offset add at stage 1's output (trim_p - trim_n). The slicer's gain
+// stages act as integrators: it decides once its overdrive, integrated twice from
+// the crossing, reaches a fixed level, and data follows after a fixed delay, so
+// the decision time goes as one over the root of the overdrive.
 
 `timescale 1ns / 1ps
 
@@ -35,7 +36,8 @@ module mt_chain (
     real envelope_mv = 0.0;
     real stage1_mv = 0.0;
     real stage2_mv = 0.0;
-    real charge_mv_ps = 0.0;
+    real ramp_mv_ps = 0.0;
+    real integral_mv_ps2 = 0.0;
     logic decided = 1'b0;
     logic history [HISTORY];
     int position = 0;
@@ -81,16 +83,19 @@ module mt_chain (
         stage2_mv += (target_mv - stage2_mv) * STAGE2_FACTOR;
         vin_mv = stage2_mv + extra_offset_mv;
 
-        // Slicer: integrate the overdrive against the held decision
+        // Slicer: overdrive against the held decision, integrated twice
         overdrive_mv = vin_mv - SLICER_TRIP_MV;
         if ((overdrive_mv > 0.0) != decided) begin
-            charge_mv_ps += (overdrive_mv > 0.0 ? overdrive_mv : -overdrive_mv) * STEP_PS;
-            if (charge_mv_ps >= SLICER_CHARGE_MV_PS) begin
+            ramp_mv_ps += (overdrive_mv > 0.0 ? overdrive_mv : -overdrive_mv) * STEP_PS;
+            integral_mv_ps2 += ramp_mv_ps * STEP_PS;
+            if (integral_mv_ps2 >= SLICER_DOUBLE_INTEGRAL_MV_PS2) begin
                 decided = ~decided;
-                charge_mv_ps = 0.0;
+                ramp_mv_ps = 0.0;
+                integral_mv_ps2 = 0.0;
             end
         end else begin
-            charge_mv_ps = 0.0;
+            ramp_mv_ps = 0.0;
+            integral_mv_ps2 = 0.0;
         end
 
         // Fixed delay to data

@@ -258,25 +258,30 @@ def edge_time_constant(times, values, start, before, after):
 # Slicer
 
 def slicer_delay(overdrives_mv, delays_ps):
-    """(fixed delay in ps, charge in mV ps) of delay = fixed + charge / overdrive."""
+    """(fixed delay in ps, slope in ps sqrt(mV)) of delay = fixed + slope / sqrt(overdrive).
+
+    A slicer whose gain stages act as integrators ramps its output as the
+    overdrive times t squared, so its decision time goes as one over the root
+    of the overdrive.
+    """
     overdrives, delays = _pairs("slicer", overdrives_mv, delays_ps, 2)
     if any(od <= 0 for od in overdrives):
         raise MeasurementError("slicer: overdrives must be positive")
     if any(d <= 0 for d in delays):
         raise MeasurementError("slicer: a delay is not positive, so data flipped before the input")
-    inverses = [1.0 / od for od in overdrives]
+    inverses = [1.0 / math.sqrt(od) for od in overdrives]
     count = len(inverses)
     mean_x, mean_y = sum(inverses) / count, sum(delays) / count
     spread = sum((x - mean_x) ** 2 for x in inverses)
     if spread <= 0:
         raise MeasurementError("slicer: fewer than two distinct overdrives")
-    charge = sum((x - mean_x) * (y - mean_y) for x, y in zip(inverses, delays)) / spread
-    fixed = mean_y - charge * mean_x
-    if charge <= 0:
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(inverses, delays)) / spread
+    fixed = mean_y - slope * mean_x
+    if slope <= 0:
         raise MeasurementError("slicer: the delay does not fall with overdrive")
     if fixed <= 0:
         raise MeasurementError(f"slicer: fixed delay {fixed:.1f} ps is not positive")
-    return fixed, charge
+    return fixed, slope
 
 
 # Figures of the model bench

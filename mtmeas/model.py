@@ -399,8 +399,8 @@ def slicer_fits(folder, events, vdd):
             raise MeasurementError(f"data took longer than a segment to answer {overdrive:g} mV")
         overdrives.append(overdrive)
         delays.append((flipped - when) * 1e12)
-    fixed, charge = fit.slicer_delay(overdrives, delays)
-    return {"delay_ps": fixed, "charge_mv_ps": charge, "delays": list(zip(overdrives, delays))}
+    fixed, slope = fit.slicer_delay(overdrives, delays)
+    return {"delay_ps": fixed, "double_integral": slope ** 2 / 2, "delays": list(zip(overdrives, delays))}
 
 
 def parameters(carrier, static, slicer):
@@ -418,7 +418,7 @@ def parameters(carrier, static, slicer):
         "DAC_STEP_MV": static["step_mv"],
         "DAC_ROUND_MV": static["round_mv"],
         "SLICER_TRIP_MV": static["trip_mv"], "SLICER_DELAY_PS": slicer["delay_ps"],
-        "SLICER_CHARGE_MV_PS": slicer["charge_mv_ps"],
+        "SLICER_DOUBLE_INTEGRAL_MV_PS2": slicer["double_integral"],
     }
 
 

@@ -129,12 +129,12 @@ class Edges(unittest.TestCase):
 
 
 class Slicer(unittest.TestCase):
-    def test_fixed_delay_and_charge_come_back(self):
+    def test_fixed_delay_and_slope_come_back(self):
         overdrives = [4.0, 10.0, 25.0, 100.0, 25.0, 4.0]
-        delays = [500.0 + 3000.0 / od for od in overdrives]
-        fixed, charge = fit.slicer_delay(overdrives, delays)
-        self.assertAlmostEqual(fixed, 500.0, places=6)
-        self.assertAlmostEqual(charge, 3000.0, places=6)
+        delays = [250.0 + 2200.0 / math.sqrt(od) for od in overdrives]
+        fixed, slope = fit.slicer_delay(overdrives, delays)
+        self.assertAlmostEqual(fixed, 250.0, places=6)
+        self.assertAlmostEqual(slope, 2200.0, places=6)
 
     def test_delay_that_grows_with_overdrive_fails(self):
         with self.assertRaises(MeasurementError):

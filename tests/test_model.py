@@ -122,7 +122,7 @@ class StaticRun(unittest.TestCase):
         static = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0)
         carrier = {"k2": 19000.0, "psat": 0.0125, "rise_ps": 90.0, "fall_ps": 100.0}
         with self.assertRaises(MeasurementError):
-            model.parameters(carrier, static, {"delay_ps": 500.0, "charge_mv_ps": 3000.0})
+            model.parameters(carrier, static, {"delay_ps": 250.0, "double_integral": 2.4e6})
 
     def test_missing_printed_value_fails(self):
         log = self.write()
@@ -141,7 +141,8 @@ class SlicerRun(unittest.TestCase):
         folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, folder)
         _, events, stop = model.slicer_steps()
-        flips = [(crossing + (400.0 + 3000.0 / overdrive) / 1e3, rising) for crossing, overdrive, rising in events]
+        flips = [(crossing + (250.0 + 2200.0 / math.sqrt(overdrive)) / 1e3, rising)
+                 for crossing, overdrive, rising in events]
         rows, state = [], 0.0
         for index in range(int(stop * 100) + 1):
             t = index * 0.01
@@ -151,8 +152,8 @@ class SlicerRun(unittest.TestCase):
             rows.append((t * 1e-9, 0.0, state))
         write_table(folder / "slicer_steps.txt", ["time", "input", "v(data)"], rows)
         result = model.slicer_fits(folder, events, 1.2)
-        self.assertAlmostEqual(result["delay_ps"], 400.0, delta=10.0)
-        self.assertAlmostEqual(result["charge_mv_ps"] / 3000.0, 1.0, delta=0.03)
+        self.assertAlmostEqual(result["delay_ps"], 250.0, delta=10.0)
+        self.assertAlmostEqual(result["double_integral"] / (2200.0 ** 2 / 2), 1.0, delta=0.02)
 
 
 class ModelOutput(unittest.TestCase):

@@ -13,5 +13,5 @@ localparam real CHAIN_OFFSET_MV = 0.584838;
 localparam real DAC_STEP_MV = 4.62963;
 localparam real DAC_ROUND_MV = -2.31733;
 localparam real SLICER_TRIP_MV = -1.45016;
-localparam real SLICER_DELAY_PS = 496.151;
-localparam real SLICER_CHARGE_MV_PS = 3346.75;
+localparam real SLICER_DELAY_PS = 250;
+localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 2.4e+06;
