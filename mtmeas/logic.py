@@ -21,6 +21,10 @@ MUTANTS = BENCH_DIR / "mutants"
 KNOWN_MISSES = MUTANTS / "missed.txt"
 RUN_TIMEOUT_S = 600
 
+STANDARD_CELLS = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"))
+CELL_LIBERTY = STANDARD_CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_MODELS = [STANDARD_CELLS / "verilog" / name for name in ("sg13g2_udp.v", "sg13g2_stdcell.v")]
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
 
 
@@ -62,14 +66,45 @@ def out_dir(requested, name):
     return folder.resolve()
 
 
-# Icarus reset test
+# Icarus reset test, on the RTL and on a gate netlist where no if or case hides an x
+
+def synthesize(folder, rtl):
+    for needed in (CELL_LIBERTY, *CELL_MODELS):
+        if not needed.is_file():
+            raise MeasurementError(f"missing standard-cell view {needed}")
+    netlist = folder / "mt_cal_gates.v"
+    script = folder / "synth.ys"
+    script.write_text(f"""read_slang {rtl} --top mt_cal
+synth -top mt_cal -flatten
+dfflibmap -liberty {CELL_LIBERTY}
+abc -liberty {CELL_LIBERTY}
+opt_clean
+hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+write_verilog -noattr {netlist}
+""")
+    run(["yosys", "-q", "-s", str(script)], folder, folder / "yosys.log", "yosys")
+    if not netlist.is_file():
+        raise MeasurementError(f"yosys wrote no {netlist}")
+    return netlist
+
+
+def reset_run(folder, name, sources, warnings):
+    image = folder / f"{name}.vvp"
+    run(["iverilog", "-g2012", *warnings, "-o", str(image), *map(str, sources), str(RESET_TEST)],
+        folder, folder / f"iverilog_{name}.log", f"iverilog ({name})")
+    output = run(["vvp", "-n", str(image)], folder, folder / f"reset_{name}.log", f"reset test ({name})")
+    return {figure: read_figure(output, figure) for figure in ("unknown_outputs", "wrong_reset_values")}
+
 
 def reset_test(folder, rtl=RTL):
-    image = folder / "mt_cal_reset.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(RESET_TEST)],
-        folder, folder / "iverilog.log", "iverilog")
-    output = run(["vvp", "-n", str(image)], folder, folder / "reset.log", "reset test")
-    return {name: read_figure(output, name) for name in ("unknown_outputs", "wrong_reset_values")}
+    rtl_figures = reset_run(folder, "rtl", [rtl], ["-Wall"])
+    gate_figures = reset_run(folder, "gates", [synthesize(folder, rtl), *CELL_MODELS], [])
+    figures = {}
+    for figure in ("unknown_outputs", "wrong_reset_values"):
+        figures[figure] = rtl_figures[figure] + gate_figures[figure]
+        figures[f"{figure}_rtl"] = rtl_figures[figure]
+        figures[f"{figure}_gates"] = gate_figures[figure]
+    return figures
 
 
 # Verilator bench
