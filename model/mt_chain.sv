@@ -1,5 +1,6 @@
 // Real-number model of the mirrortrim receive chain, with the transistors' polarity.
-// A burst raises bb_n - bb_p by the detector's k2 P / (1 + P / Psat), two tanh
+// A burst raises bb_n - bb_p by the detector's k2 P / (1 + P / Psat), which
+// falls back more slowly than it rises and at most at the feed's slew. Two tanh
 // limiters with their poles carry it to the slicer, and the trim DAC and the
 // chain's offset add at stage 1's output (trim_p - trim_n). The slicer's gain
 // stages act as integrators: it decides once its overdrive, integrated twice from
@@ -49,6 +50,11 @@ module mt_chain (
         return DETECTOR_K2_MV_PER_MW * power_mw / (1.0 + power_mw / DETECTOR_PSAT_MW);
     endfunction
 
+    // Fall in one step, at most the slew
+    function automatic real fall_mv(real step_mv, real slew_mv);
+        return step_mv < slew_mv ? step_mv : slew_mv;
+    endfunction
+
     // Limiting stage: small-signal gain, output limit
     function automatic real limiter_mv(real input_mv, real gain, real limit_mv);
         return limit_mv * $tanh(gain * input_mv / limit_mv);
@@ -70,9 +76,12 @@ module mt_chain (
         real target_mv, overdrive_mv;
         #(STEP_NS);
 
-        // Envelope, slower to fall than to rise
+        // Envelope, slower to fall than to rise, and slewing when it falls far
         target_mv = detector_mv(carrier, pin_dbm);
-        envelope_mv += (target_mv - envelope_mv) * (target_mv > envelope_mv ? RISE_FACTOR : FALL_FACTOR);
+        if (target_mv > envelope_mv)
+            envelope_mv += (target_mv - envelope_mv) * RISE_FACTOR;
+        else
+            envelope_mv -= fall_mv((envelope_mv - target_mv) * FALL_FACTOR, DETECTOR_SLEW_MV_PS * STEP_PS);
 
         // Stage 1, then the DAC and offset on its loads, then its pole
         target_mv = limiter_mv(envelope_mv, STAGE1_GAIN, STAGE1_LIMIT_MV) + CHAIN_OFFSET_MV + dac_mv(code, round);

@@ -13,7 +13,7 @@ from .waveform import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "mt_chain.sv", ROOT / "rtl" / "mt_cal.sv", ROOT / "model" / "mt_chain_bench.sv"]
 PARAMETERS = (
-    "DETECTOR_K2_MV_PER_MW", "DETECTOR_PSAT_MW", "DETECTOR_RISE_PS", "DETECTOR_FALL_PS",
+    "DETECTOR_K2_MV_PER_MW", "DETECTOR_PSAT_MW", "DETECTOR_RISE_PS", "DETECTOR_FALL_PS", "DETECTOR_SLEW_MV_PS",
     "STAGE1_GAIN", "STAGE1_LIMIT_MV", "STAGE1_POLE_MHZ",
     "STAGE2_GAIN", "STAGE2_LIMIT_MV", "STAGE2_POLE_MHZ",
     "CHAIN_OFFSET_MV", "DAC_STEP_MV", "DAC_ROUND_MV",

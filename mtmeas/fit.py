@@ -255,6 +255,24 @@ def edge_time_constant(times, values, start, before, after):
     return (crossing(0.9) - crossing(0.1)) / math.log(9)
 
 
+def fall_slew(times, values, start, span):
+    """Steepest fall after start, as a positive rate, from slopes over span (one
+    carrier period takes the rest of the ripple out)."""
+    times, values = _pairs("fall", times, values, 3)
+    steepest = 0.0
+    for index, (t0, v0) in enumerate(zip(times, values)):
+        if t0 < start:
+            continue
+        later = bisect.bisect_left(times, t0 + span, lo=index)
+        if later >= len(times):
+            break
+        rate = (values[later] - v0) / (times[later] - t0)
+        steepest = min(steepest, rate)
+    if steepest >= 0:
+        raise MeasurementError(f"fall: the record does not fall after {start:g}")
+    return -steepest
+
+
 # Slicer
 
 def slicer_delay(overdrives_mv, delays_ps):

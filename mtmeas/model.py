@@ -3,7 +3,7 @@ then the model runs at the same corner against the transistors' swing.
 
 Three ngspice decks run here. The carrier deck sends bursts at -25, -30 and -20 dBm
 (relative to the corner's pin_dbm) through the whole chain at mid code and gives the
-detector's levels and edges and the transistors' swing. The static deck holds the
+detector's levels, edges and slew, and the transistors' swing. The static deck holds the
 chain without carrier for the DAC codes, an .ac from the pumped emitter, a DC sweep
 of that emitter (stage 1) and of a current between stage 1's loads (stage 2 and the
 slicer's trip). The slicer deck steps the slicer alone through several overdrives.
@@ -13,6 +13,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -29,8 +30,9 @@ STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcel
 CARRIER_PERIOD = 1 / 60e9
 
 # Carrier deck timing, in ns: the -25 dBm burst keeps the swing testbench's 2 ns of
-# settling after each edge, then -30 dBm and -20 dBm follow without a gap.
-ON_NS, OFF_NS, WEAK_NS, STRONG_NS, STOP_NS = 1.5, 4.5, 7.5, 9.0, 10.5
+# settling after each edge, then -30 dBm and -20 dBm follow without a gap, and the
+# -20 dBm burst ends for the detector's slew.
+ON_NS, OFF_NS, WEAK_NS, STRONG_NS, END_NS, STOP_NS = 1.5, 4.5, 7.5, 9.0, 10.5, 11.3
 EDGE_NS = 0.08
 LEVEL_WINDOW_NS = 0.5
 STEPS_DB = {"weak": -5.0, "nominal": 0.0, "strong": 5.0}
@@ -208,7 +210,7 @@ def envelope_pwl():
     strong = 10 ** (STEPS_DB["strong"] / 20)
     points = [(0, 0), (ON_NS - ramp, 0), (ON_NS + ramp, 1), (OFF_NS - ramp, 1), (OFF_NS + ramp, 0),
               (WEAK_NS - ramp, 0), (WEAK_NS + ramp, weak), (STRONG_NS - ramp, weak), (STRONG_NS + ramp, strong),
-              (STOP_NS, strong)]
+              (END_NS - ramp, strong), (END_NS + ramp, 0), (STOP_NS, 0)]
     return " ".join(f"{t:g}n {v:.5g}" for t, v in points)
 
 
@@ -271,7 +273,6 @@ def run_ngspice(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
-    started = time.process_time()
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     words = log.read_text(errors="replace")
@@ -304,11 +305,10 @@ def carrier_fits(table, pin_dbm):
     transistor_swing = 1e3 * swing(times, differential, quiet_before, ((ON_NS + 2) * ns, OFF_NS * ns), quiet_after)
 
     def level(stop_ns):
-        stop = min(stop_ns * ns, times[-1])
-        return 1e3 * mean_between(times, baseband, stop - LEVEL_WINDOW_NS * ns, stop)
+        return 1e3 * mean_between(times, baseband, (stop_ns - LEVEL_WINDOW_NS) * ns, stop_ns * ns)
 
     quiet = (1e3 * mean_between(times, baseband, *quiet_before) + 1e3 * mean_between(times, baseband, *quiet_after)) / 2
-    envelopes = {"nominal": level(OFF_NS) - quiet, "weak": level(STRONG_NS) - quiet, "strong": level(STOP_NS) - quiet}
+    envelopes = {"nominal": level(OFF_NS) - quiet, "weak": level(STRONG_NS) - quiet, "strong": level(END_NS) - quiet}
     powers = [fit.dbm_to_mw(pin_dbm + STEPS_DB[name]) for name in envelopes]
     k2, psat = fit.detector(powers, list(envelopes.values()))
 
@@ -320,8 +320,15 @@ def carrier_fits(table, pin_dbm):
     on_level = level(OFF_NS) / 1e3
     rise = fit.edge_time_constant(smooth_times, smooth, (ON_NS - EDGE_NS) * ns, quiet / 1e3, on_level)
     fall = fit.edge_time_constant(smooth_times, smooth, (OFF_NS - EDGE_NS) * ns, on_level, quiet / 1e3)
+
+    # Fastest fall at the end of the -20 dBm burst, where the feed slews bb_p back
+    start = (END_NS - 0.5) * ns
+    window = [index for index, t in enumerate(times) if t >= start]
+    smooth_times, smooth = fit.period_average([times[i] for i in window], [baseband[i] for i in window],
+                                              CARRIER_PERIOD)
+    slew = fit.fall_slew(smooth_times, smooth, (END_NS - EDGE_NS) * ns, CARRIER_PERIOD)
     return {"swing_mv": transistor_swing, "envelopes_mv": envelopes, "k2": k2, "psat": psat,
-            "rise_ps": rise * 1e12, "fall_ps": fall * 1e12}
+            "rise_ps": rise * 1e12, "fall_ps": fall * 1e12, "slew_mv_ps": slew * 1e3 / 1e12}
 
 
 def static_fits(folder, log_text, vdd, top_envelope_mv):
@@ -412,6 +419,7 @@ def parameters(carrier, static, slicer):
     return {
         "DETECTOR_K2_MV_PER_MW": carrier["k2"], "DETECTOR_PSAT_MW": carrier["psat"],
         "DETECTOR_RISE_PS": carrier["rise_ps"], "DETECTOR_FALL_PS": carrier["fall_ps"],
+        "DETECTOR_SLEW_MV_PS": carrier["slew_mv_ps"],
         "STAGE1_GAIN": gain1, "STAGE1_LIMIT_MV": limit1, "STAGE1_POLE_MHZ": static["stage1_pole"],
         "STAGE2_GAIN": gain2, "STAGE2_LIMIT_MV": limit2, "STAGE2_POLE_MHZ": static["stage2_pole"],
         "CHAIN_OFFSET_MV": static["chain_offset_mv"],
@@ -516,7 +524,10 @@ def main(argv=None):
         print("sensitivity_dbm = -14")
     else:
         print(f"sensitivity_dbm = {lowest}")
-    print(f"# model bench took {time.time() - started:.0f} s")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+    print(f"# model bench took {time.time() - started:.0f} s, {cpu:.0f} CPU s with ngspice and Verilator")
     return 0
 
 

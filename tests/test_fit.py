@@ -128,6 +128,22 @@ class Edges(unittest.TestCase):
         self.assertLess(max(abs(v - 0.05) for v in kept), 2e-4)
 
 
+class Slew(unittest.TestCase):
+    def ramp(self, rate):
+        times = [index * 1e-12 for index in range(600)]
+        values = [min(0.1, max(0.0, 0.1 - rate * (t - 100e-12))) if t >= 100e-12 else 0.1 for t in times]
+        return times, values
+
+    def test_steepest_fall_comes_back(self):
+        times, values = self.ramp(0.45e9)
+        self.assertAlmostEqual(fit.fall_slew(times, values, 50e-12, 10e-12) / 0.45e9, 1.0, places=3)
+
+    def test_rising_record_fails(self):
+        times, values = self.ramp(0.45e9)
+        with self.assertRaises(MeasurementError):
+            fit.fall_slew(times, [-v for v in values], 50e-12, 10e-12)
+
+
 class Slicer(unittest.TestCase):
     def test_fixed_delay_and_slope_come_back(self):
         overdrives = [4.0, 10.0, 25.0, 100.0, 25.0, 4.0]

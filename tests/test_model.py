@@ -22,7 +22,7 @@ def write_table(path, names, rows):
 class CarrierRun(unittest.TestCase):
     """A carrier record built from a known detector, known edges and a known swing."""
 
-    K2, PSAT, RISE, FALL, SWING = 19000.0, 0.0125, 90e-12, 110e-12, 0.4
+    K2, PSAT, RISE, FALL, SWING, SLEW = 19000.0, 0.0125, 90e-12, 110e-12, 0.4, 0.45e9
 
     def table(self, sign=1.0):
         levels = {name: fit.detector_mv(fit.dbm_to_mw(-25.0 + step), self.K2, self.PSAT) / 1e3
@@ -30,7 +30,7 @@ class CarrierRun(unittest.TestCase):
         changes = [(model.ON_NS, levels["nominal"], self.RISE), (model.OFF_NS, 0.0, self.FALL),
                    (model.WEAK_NS, levels["weak"], self.RISE), (model.STRONG_NS, levels["strong"], self.RISE)]
         starts, value = [], 0.0
-        for (at, level, tau), (next_at, _, _) in zip(changes, changes[1:] + [(model.STOP_NS, 0.0, 1.0)]):
+        for (at, level, tau), (next_at, _, _) in zip(changes, changes[1:] + [(model.END_NS, 0.0, 1.0)]):
             starts.append(value)
             value = level + (value - level) * math.exp(-(next_at - at) * 1e-9 / tau)
         times, baseband, differential = [], [], []
@@ -40,6 +40,9 @@ class CarrierRun(unittest.TestCase):
             for (at, level, tau), start in zip(changes, starts):
                 if t >= at * 1e-9:
                     value = level + (start - level) * math.exp(-(t - at * 1e-9) / tau)
+            if t >= model.END_NS * 1e-9:
+                # the -20 dBm burst ends in a slew of SLEW V/s
+                value = max(levels["strong"] - self.SLEW * (t - model.END_NS * 1e-9), 0.0)
             ripple = 0.2 * value * math.sin(2 * math.pi * 60e9 * t)
             times.append(t)
             baseband.append(sign * (value + ripple))
@@ -54,6 +57,7 @@ class CarrierRun(unittest.TestCase):
         self.assertAlmostEqual(result["rise_ps"] / 90.0, 1.0, delta=0.05)
         self.assertAlmostEqual(result["fall_ps"] / 110.0, 1.0, delta=0.05)
         self.assertAlmostEqual(result["swing_mv"], 400.0, delta=2.0)
+        self.assertAlmostEqual(result["slew_mv_ps"], 0.45, delta=0.01)
 
     def test_envelope_of_the_wrong_sign_fails(self):
         with self.assertRaises(MeasurementError):
@@ -120,7 +124,7 @@ class StaticRun(unittest.TestCase):
     def test_inverting_stage_is_refused(self):
         log = self.write(gain1=-3.0)
         static = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0)
-        carrier = {"k2": 19000.0, "psat": 0.0125, "rise_ps": 90.0, "fall_ps": 100.0}
+        carrier = {"k2": 19000.0, "psat": 0.0125, "rise_ps": 90.0, "fall_ps": 100.0, "slew_mv_ps": 0.45}
         with self.assertRaises(MeasurementError):
             model.parameters(carrier, static, {"delay_ps": 250.0, "double_integral": 2.4e6})
 

@@ -3,6 +3,7 @@ localparam real DETECTOR_K2_MV_PER_MW = 19303.9;
 localparam real DETECTOR_PSAT_MW = 0.012205;
 localparam real DETECTOR_RISE_PS = 91.7248;
 localparam real DETECTOR_FALL_PS = 101.061;
+localparam real DETECTOR_SLEW_MV_PS = 0.47;
 localparam real STAGE1_GAIN = 3.01979;
 localparam real STAGE1_LIMIT_MV = 672.625;
 localparam real STAGE1_POLE_MHZ = 1135.6;

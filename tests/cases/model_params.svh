@@ -3,6 +3,7 @@ localparam real DETECTOR_K2_MV_PER_MW = 19304.6;
 localparam real DETECTOR_PSAT_MW = 0.0122026;
 localparam real DETECTOR_RISE_PS = 91.7477;
 localparam real DETECTOR_FALL_PS = 101.076;
+localparam real DETECTOR_SLEW_MV_PS = 0.47;
 localparam real STAGE1_GAIN = 3.01979;
 localparam real STAGE1_LIMIT_MV = 672.625;
 localparam real STAGE1_POLE_MHZ = 1133.68;
