@@ -31,6 +31,7 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Fill without decaps, placed before detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill_before_route.tcl
 
 # Per-corner timing and route counts for the bench
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
