@@ -291,6 +291,11 @@ mt_slicer and the input network as schematics.
      - 736 to 776 ns
      - slow_cold
      - calibrate
+   * - Eye opening at the slicer input, -25 dBm (tt and slow_hot only)
+     - 268 mV (slow_hot) to 449 mV (tt)
+     - slow_hot
+     - link, our own runs (slow_hot in the figure below, tt from ``make
+       demo``)
    * - Detector envelope at -25 dBm, 50 uA a junction (tt and slow_hot
        only)
      - 34.0 mV (slow_hot) to 40.5 mV (tt)
