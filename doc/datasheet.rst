@@ -259,8 +259,7 @@ mt_slicer and the input network as schematics.
      - slow_hot
      - swing
    * - Bandwidth, detector envelope to slicer input
-     - 602 to 872 MHz (the same in our own run of the bandwidth bench,
-       figure below)
+     - 602 to 872 MHz (the same in the bandwidth run of the figure below)
      - slow_cold
      - bandwidth
    * - Slicer-input noise, 1 to 622 MHz, estimated from .noise
@@ -294,16 +293,15 @@ mt_slicer and the input network as schematics.
    * - Eye opening at the slicer input, -25 dBm (tt and slow_hot only)
      - 268 mV (slow_hot) to 449 mV (tt)
      - slow_hot
-     - link, our own runs (slow_hot in the figure below, tt from ``make
-       demo``)
+     - link (slow_hot in the figure below, tt from ``make demo``)
    * - Detector envelope at -25 dBm, 50 uA a junction (tt and slow_hot
        only)
      - 34.0 mV (slow_hot) to 40.5 mV (tt)
      - slow_hot
-     - detector_bias, our own run (figure below)
+     - detector_bias (figure below)
 
-The DAC's span runs over the plan's 450 mV window at tt and fast_cold, where
-the LSB is 16.2 and 19.9 mV, and a trim made at one end of 0 to 85 C holds
+The DAC's span runs over the design's 450 mV window (an LSB of at most
+14.3 mV) at tt and fast_cold, where the LSB is 16.2 and 19.9 mV, and a trim made at one end of 0 to 85 C holds
 12 mV at the other end in only 26 (slow_cold) and 23 (slow_hot) of 40 samples.
 Both stand on the project's pending list with the reasons.
 
