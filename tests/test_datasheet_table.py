@@ -43,9 +43,9 @@ class KnownReport(unittest.TestCase):
         make_table(RUN, out)
         text = out.read_text()
         self.assertIn("     - 312.5\n     - 140.2\n     - met\n     - extracted core; schematic bias, leaf", text)
-        self.assertIn("9.50 (worst of 4)", text)
+        self.assertIn("9.50 (worst of 4)\n     - stretch, met\n", text)
         self.assertIn("-40 to 55.50", text)
-        self.assertIn("     - open\n     - model, with parameters from the extracted core", text)
+        self.assertIn("     - not measured (pending)\n     - model, with parameters from the extracted core", text)
 
 
 class Worst(unittest.TestCase):

@@ -197,7 +197,8 @@ def row_status(report, row, measured):
         for note in spec["notes"]:
             found = re.match(rf"stretch row {re.escape(row['name'])}, ([^:]+):", note)
             if found:
-                status = found.group(1)
+                # the Source column says which netlists were simulated
+                status = found.group(1).replace(" on the schematic", "")
                 if measured == (status == "not measured"):
                     raise TableError(f"stretch row {row['name']} is {status} in the report, with {'' if measured else 'no '}values")
                 return f"stretch, {status}", ""
@@ -252,7 +253,7 @@ def _number(value):
     return f"{value:.3g}"
 
 
-def limit_text(row, values):
+def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
     if row.get("min") is not None:
@@ -285,10 +286,10 @@ def figure_rows(configuration, report, values, root):
         wanted = row.get("corners", corners)
         if found and set(by_corner) != set(wanted):
             raise TableError(f"row {row['name']}: values at {', '.join(by_corner)}, but the row is judged at {', '.join(wanted)}")
-        if pending:
-            status = "open" if status in ("missed", "not measured") else status
+        if pending and status in ("missed", "not measured"):
+            status += " (pending)"
         cells = [corner_text(by_corner[corner], row) if corner in by_corner else "" for corner in corners]
-        lines.append([row.get("about", row["name"]), row["name"], limit_text(row, found), *cells, status,
+        lines.append([row.get("about", row["name"]), row["name"], limit_text(row), *cells, status,
                       bench_source(configuration, bench, root), bench])
     return corners, lines
 
