@@ -30,10 +30,11 @@ STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcel
 CARRIER_PERIOD = 1 / 60e9
 
 # Carrier deck timing, in ns: the -25 dBm burst keeps the swing testbench's 2 ns of
-# settling after each edge, then -30 dBm and -20 dBm follow without a gap, and the
-# -20 dBm burst ends for the detector's slew.
-ON_NS, OFF_NS, WEAK_NS, STRONG_NS, END_NS, STOP_NS = 1.5, 4.5, 7.5, 9.0, 10.5, 11.3
+# settling after each edge with windows of 0.5 ns (30 carrier periods), then -30 dBm
+# and -20 dBm follow without a gap, and the -20 dBm burst ends for the detector's slew.
+ON_NS, OFF_NS, WEAK_NS, STRONG_NS, END_NS, STOP_NS = 1.0, 3.5, 6.0, 7.0, 8.0, 8.6
 EDGE_NS = 0.08
+MAX_CARRIER_STEP = 1.02e-12
 LEVEL_WINDOW_NS = 0.5
 STEPS_DB = {"weak": -5.0, "nominal": 0.0, "strong": 5.0}
 
@@ -117,7 +118,7 @@ let mid_baseband = v(bb_n) - v(bb_p)
 let mid_common = (v(out_p) + v(out_n)) / 2
 print mid_stage1 mid_out mid_baseband mid_common
 
-ac dec 40 1meg 20g
+ac dec 20 1meg 20g
 let baseband = mag(v(bb_n) - v(bb_p))
 let stage1 = mag(v(xcore.trim_p) - v(xcore.trim_n))
 let stage2 = mag(v(out_p) - v(out_n))
@@ -129,7 +130,7 @@ let stage1 = v(xcore.trim_p) - v(xcore.trim_n)
 let differential = v(out_p) - v(out_n)
 wrdata stage1_sweep.txt baseband stage1 differential
 
-dc itrip -150u 150u 1u
+dc itrip -150u 150u 2u
 let stage1 = v(xcore.trim_p) - v(xcore.trim_n)
 let differential = v(out_p) - v(out_n)
 wrdata stage2_sweep.txt stage1 differential v(data)
@@ -302,6 +303,12 @@ def carrier_fits(table, pin_dbm):
     ns = 1e-9
     quiet_before = (0.5 * ns, ON_NS * ns)
     quiet_after = ((OFF_NS + 2) * ns, WEAK_NS * ns)
+    envelope = column(table, "v(envelope)")
+    steps = [t1 - t0 for t0, t1, e0, e1 in zip(times, times[1:], envelope, envelope[1:]) if min(e0, e1) > 0.5]
+    if not steps:
+        raise MeasurementError("the carrier is never on")
+    if max(steps) > MAX_CARRIER_STEP:
+        raise MeasurementError(f"a step of {max(steps) * 1e12:.2f} ps with the carrier on, over 1 ps")
     transistor_swing = 1e3 * swing(times, differential, quiet_before, ((ON_NS + 2) * ns, OFF_NS * ns), quiet_after)
 
     def level(stop_ns):
@@ -328,7 +335,8 @@ def carrier_fits(table, pin_dbm):
                                               CARRIER_PERIOD)
     slew = fit.fall_slew(smooth_times, smooth, (END_NS - EDGE_NS) * ns, CARRIER_PERIOD)
     return {"swing_mv": transistor_swing, "envelopes_mv": envelopes, "k2": k2, "psat": psat,
-            "rise_ps": rise * 1e12, "fall_ps": fall * 1e12, "slew_mv_ps": slew * 1e3 / 1e12}
+            "rise_ps": rise * 1e12, "fall_ps": fall * 1e12, "slew_mv_ps": slew * 1e3 / 1e12,
+            "carrier_step_ps": max(steps) * 1e12}
 
 
 def static_fits(folder, log_text, vdd, top_envelope_mv):
@@ -511,6 +519,7 @@ def main(argv=None):
         print(f"envelope_{name}_mv = {envelope:.3f}")
     for overdrive, delay in slicer["delays"]:
         print(f"# slicer delay {delay:.1f} ps at {overdrive:g} mV")
+    print(f"carrier_step_ps = {carrier['carrier_step_ps']:.3f}")
     print(f"baseband_pole_mhz = {static['baseband_pole']:.1f}")
     print(f"transistor_bandwidth_mhz = {static['bandwidth']:.1f}")
     print(f"model_code = {calibration['code']:.0f}")

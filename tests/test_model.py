@@ -33,7 +33,7 @@ class CarrierRun(unittest.TestCase):
         for (at, level, tau), (next_at, _, _) in zip(changes, changes[1:] + [(model.END_NS, 0.0, 1.0)]):
             starts.append(value)
             value = level + (value - level) * math.exp(-(next_at - at) * 1e-9 / tau)
-        times, baseband, differential = [], [], []
+        times, baseband, differential, envelope = [], [], [], []
         for index in range(int(model.STOP_NS * 1000) + 1):
             t = index * 1e-12
             value = 0.0
@@ -48,7 +48,8 @@ class CarrierRun(unittest.TestCase):
             baseband.append(sign * (value + ripple))
             on = model.ON_NS * 1e-9 <= t < model.OFF_NS * 1e-9
             differential.append(0.008 + (self.SWING if on else 0.0))
-        return {"time": times, "differential": differential, "baseband": baseband}
+            envelope.append(1.0 if on or model.WEAK_NS * 1e-9 <= t < model.END_NS * 1e-9 else 0.0)
+        return {"time": times, "differential": differential, "baseband": baseband, "v(envelope)": envelope}
 
     def test_known_detector_edges_and_swing_come_back(self):
         result = model.carrier_fits(self.table(), -25.0)
@@ -62,6 +63,12 @@ class CarrierRun(unittest.TestCase):
     def test_envelope_of_the_wrong_sign_fails(self):
         with self.assertRaises(MeasurementError):
             model.carrier_fits(self.table(sign=-1.0), -25.0)
+
+    def test_long_step_with_the_carrier_on_fails(self):
+        table = self.table()
+        keep = [index for index, t in enumerate(table["time"]) if not 3.0e-9 < t < 3.002e-9]
+        with self.assertRaises(MeasurementError):
+            model.carrier_fits({name: [values[i] for i in keep] for name, values in table.items()}, -25.0)
 
 
 class StaticRun(unittest.TestCase):
