@@ -5,8 +5,8 @@ Three ngspice decks run here. The carrier deck sends bursts at -25, -30 and -20 
 (relative to the corner's pin_dbm) through the whole chain at mid code and gives the
 detector's levels, edges and slew, and the transistors' swing. The static deck holds the
 chain without carrier for the DAC codes, an .ac from the pumped emitter, a DC sweep
-of that emitter (stage 1) and of a current between stage 1's loads (stage 2 and the
-slicer's trip). The slicer deck steps the slicer alone through several overdrives.
+of that emitter (stage 1) and of a current between stage 1's loads (stage 2, and
+the slicer's trip on a finer sweep). The slicer deck steps the slicer alone through several overdrives.
 """
 
 import argparse
@@ -134,6 +134,12 @@ dc itrip -150u 150u 2u
 let stage1 = v(xcore.trim_p) - v(xcore.trim_n)
 let differential = v(out_p) - v(out_n)
 wrdata stage2_sweep.txt stage1 differential v(data)
+
+* fine steps across the slicer's trip
+dc itrip -10u 10u 0.2u
+let stage1 = v(xcore.trim_p) - v(xcore.trim_n)
+let differential = v(out_p) - v(out_n)
+wrdata trip_sweep.txt stage1 differential v(data)
 {code_steps}
 .endc
 .end
@@ -148,6 +154,8 @@ print {name}_stage1 {name}_out
 """
 TOP_DBM = -15.0
 STAGE1_FIT_FROM_MV = -20.0
+# A detector that gives little envelope still gets stage fits over a useful range
+STAGE1_FIT_LEAST_TOP_MV = 60.0
 STAGE2_FIT_FROM_MV = -150.0
 CODES = {"code0": (0, 0), "code63": (63, 0), "round32": (32, 1)}
 
@@ -355,9 +363,10 @@ def static_fits(folder, log_text, vdd, top_envelope_mv):
     first = read_table(folder / "stage1_sweep.txt")
     baseband_mv = [1e3 * v for v in column(first, "baseband")]
     first_stage1_mv = [1e3 * v for v in column(first, "stage1")]
-    kept = [index for index, v in enumerate(baseband_mv) if STAGE1_FIT_FROM_MV <= v <= top_envelope_mv]
+    top_mv = max(top_envelope_mv, STAGE1_FIT_LEAST_TOP_MV)
+    kept = [index for index, v in enumerate(baseband_mv) if STAGE1_FIT_FROM_MV <= v <= top_mv]
     if len(kept) < 8:
-        raise MeasurementError(f"the stage 1 sweep has {len(kept)} points up to {top_envelope_mv:.0f} mV")
+        raise MeasurementError(f"the stage 1 sweep has {len(kept)} points up to {top_mv:.0f} mV")
     stage1_top_mv = max(first_stage1_mv[i] for i in kept)
     gain1, limit1, offset1, rms1 = fit.limiter([baseband_mv[i] for i in kept], [first_stage1_mv[i] for i in kept],
                                                where="output")
@@ -365,7 +374,9 @@ def static_fits(folder, log_text, vdd, top_envelope_mv):
     second = read_table(folder / "stage2_sweep.txt")
     stage1_mv = [1e3 * v for v in column(second, "stage1")]
     differential_mv = [1e3 * v for v in column(second, "differential")]
-    trip_mv = trip_point(stage1_mv, differential_mv, column(second, "v(data)"), vdd / 2)
+    fine = read_table(folder / "trip_sweep.txt")
+    trip_mv = trip_point(column(fine, "stage1"), [1e3 * v for v in column(fine, "differential")],
+                         column(fine, "v(data)"), vdd / 2)
     pairs = list(zip(stage1_mv, differential_mv))
     pairs += list(zip(first_stage1_mv, [1e3 * v for v in column(first, "differential")]))
     pairs = sorted(pair for pair in pairs if STAGE2_FIT_FROM_MV <= pair[0] <= stage1_top_mv)
