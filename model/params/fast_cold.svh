@@ -13,6 +13,6 @@ localparam real STAGE2_POLE_MHZ = 2568.92;
 localparam real CHAIN_OFFSET_MV = 0.446195;
 localparam real DAC_STEP_MV = 5.34808;
 localparam real DAC_ROUND_MV = -2.68795;
-localparam real SLICER_TRIP_MV = 3.77862;
+localparam real SLICER_TRIP_MV = -0.534202;
 localparam real SLICER_DELAY_PS = 234.202;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 1.53793e+06;

@@ -13,6 +13,6 @@ localparam real STAGE2_POLE_MHZ = 2006.43;
 localparam real CHAIN_OFFSET_MV = 0.49351;
 localparam real DAC_STEP_MV = 4.12966;
 localparam real DAC_ROUND_MV = -2.07007;
-localparam real SLICER_TRIP_MV = 0.205307;
+localparam real SLICER_TRIP_MV = 4.78186;
 localparam real SLICER_DELAY_PS = 195.507;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 4.82867e+06;

@@ -13,6 +13,6 @@ localparam real STAGE2_POLE_MHZ = 2084.1;
 localparam real CHAIN_OFFSET_MV = 0.45486;
 localparam real DAC_STEP_MV = 4.11433;
 localparam real DAC_ROUND_MV = -2.05175;
-localparam real SLICER_TRIP_MV = 0.259215;
+localparam real SLICER_TRIP_MV = 6.16365;
 localparam real SLICER_DELAY_PS = 236.402;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 5.73004e+06;

@@ -13,6 +13,6 @@ localparam real STAGE2_POLE_MHZ = 2317.66;
 localparam real CHAIN_OFFSET_MV = 0.665063;
 localparam real DAC_STEP_MV = 4.62963;
 localparam real DAC_ROUND_MV = -2.31733;
-localparam real SLICER_TRIP_MV = 1.74261;
+localparam real SLICER_TRIP_MV = 1.10022;
 localparam real SLICER_DELAY_PS = 256.507;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 2.32852e+06;
