@@ -1,0 +1,485 @@
+Chain model
+===========
+
+The chain model (model/mt_chain.sv) is a real-number SystemVerilog model of
+the receive chain, from the carrier at rf_in to data. It keeps the transistors'
+polarity: a burst pulls bb_p down, so the envelope raises bb_n - bb_p, the
+slicer input in_p - in_n goes positive and data = 1 means carrier. It runs
+under Verilator 5 (``verilator --binary --timing``) and Icarus Verilog, and
+takes every parameter from ``mt_chain_params.svh``. The model bench writes that
+file at each corner from runs of the whole chain on transistors, and
+``make model-params`` keeps a copy for each corner in model/params/. A run of
+the model takes well under a second, so the sweeps below need only those files.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Type
+     - Meaning
+   * - carrier
+     - input logic
+     - OOK bit: 1 is a burst at pin_dbm, 0 is no carrier
+   * - pin_dbm
+     - input real
+     - Available carrier power from the 50 ohm source, in dBm
+   * - extra_offset_mv
+     - input real
+     - Offset added at the slicer input on top of the fitted chain offset, for offset sweeps
+   * - code[5:0], round
+     - input logic
+     - Trim DAC code (100000 is mid) and rounding unit, as on mt_dac
+   * - vin_mv
+     - output real
+     - Differential slicer input in_p - in_n, in mV
+   * - data
+     - output logic
+     - Slicer output
+
+Equations
+---------
+
+The model steps every 5 ps. Each pole is advanced by its exact step for an
+input held over the step, so the step size only quantises the moment at which
+the carrier changes.
+
+.. code-block:: text
+
+   P       = 10^(pin_dbm / 10) mW while carrier = 1, else 0
+   E       = k2 P / (1 + P / Psat)
+   env     rises toward E with tau_rise and falls toward E with tau_fall,
+           never faster than the slew S
+   v1      = pole f1 of  L1 tanh(A1 env / L1) + Voff + Vstep (code - 31.5) + round Vround
+   vin_mv  = pole f2 of  L2 tanh(A2 v1 / L2)  +  extra_offset_mv
+   slicer  while vin_mv - Vtrip has the sign opposite to the decision, the
+           overdrive is integrated twice; the decision flips when the double
+           integral reaches Q, and data follows Tdelay later
+
+For a step of overdrive V the slicer answers after Tdelay + sqrt(2 Q / V). This
+is how gain stages that act as integrators behave, and it follows the slicer's
+measured delay from 4 to 100 mV within 7% at every corner (the 1 / V law of a
+single integrator missed by up to 20% at tt). The DAC term follows the array, which steers
+2 code - 63 units between trim_p and trim_n, so mid code already steers one
+unit (half a step) toward trim_p. The rounding unit adds one unit on trim_n,
+so Vround is negative. Voff is the chain's offset at stage 1's output, with
+stage 2's input offset folded in, so that the model's slicer input at mid code
+equals the transistors'.
+
+Hand-over from the block runs
+-----------------------------
+
+The model bench (bench ``model``, ``python3 -m mtmeas.model``) simulates the
+whole chain with the extracted core, mt_bias and mt_slicer through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and probes its inner nets (bb_p, bb_n,
+the core's trim_p and trim_n, out_p and out_n). Three decks give every
+parameter. The carrier deck and the other two run side by side, so the bench
+never has more than two ngspice processes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Source
+   * - k2, Psat
+     - Carrier deck: bursts at -25, -30 and -20 dBm through the whole chain at
+       mid code with the rounding unit off, trap at 1 ps steps. bb_n - bb_p on
+       each level, less the no-carrier level, is fitted to
+       k2 P / (1 + P / Psat) on a log scale.
+   * - tau_rise, tau_fall
+     - Carrier deck: the 10% to 90% times of the -25 dBm burst's edges on
+       bb_n - bb_p, with the 60 GHz ripple averaged over one carrier period,
+       divided by ln 9.
+   * - S
+     - Carrier deck: the steepest fall of bb_n - bb_p over one carrier period
+       after the -20 dBm burst, where the feed slews bb_p back.
+   * - A1, L1
+     - Static deck: .dc of a source in series with the pumped emitter (as in
+       the bandwidth testbench), trim_p - trim_n against bb_n - bb_p.
+   * - A2, L2
+     - Static deck: out_p - out_n against trim_p - trim_n, from the same sweep
+       and from a .dc of a current between stage 1's load nodes (as in the
+       trim bench).
+   * - f1, f2
+     - Static deck: .ac from the pumped emitter, the -3 dB frequencies of
+       (trim_p - trim_n) / (bb_n - bb_p) and of (out_p - out_n) / (trim_p - trim_n).
+   * - Vstep, Vround
+     - Static deck: trim_p - trim_n at codes 0 and 63 (Vstep is their
+       difference over 63), and at mid code with the rounding unit on.
+   * - Voff
+     - Static deck: trim_p - trim_n at mid code, less half a step and less
+       stage 1's fitted output at the no-carrier bb level, plus stage 2's
+       fitted input offset.
+   * - Vtrip
+     - Static deck: the out_p - out_n at which data passes vdd/2, from a
+       current sweep across the trip point at 0.2 uA steps.
+   * - Tdelay, Q
+     - Slicer deck: mt_slicer alone, fed through 2 kohm a side and biased from
+       a bench reference, steps from 150 mV on the far side to 4, 10, 25 and
+       100 mV past its trip point, both ways. The delay from the crossing at
+       its input pins to data at vdd/2 is fitted to Tdelay + K / sqrt(V), and
+       Q = K^2 / 2.
+
+A tanh has a softer knee than the NMOS pairs, so each stage is fitted only over
+the inputs that the chain meets between no carrier and -15 dBm: stage 1 from
+-20 mV up to the envelope that the detector fit gives at -15 dBm (at least
+60 mV), and stage 2 from -150 mV (the DAC and the threshold step take stage 1's
+output that low) up to what stage 1 then gives. Fitted up to 300 mV of
+envelope instead, the same stages put the model's swing 6.9% above the
+transistors' at tt rather than 2.5% (the same tt run, refitted outside the
+bench).
+
+The bench then writes mt_chain_params.svh in its run folder, builds the model
+with rtl/mt_cal.sv around it (model/mt_chain_bench.sv) and runs it. The
+model's swing comes from a burst at pin_dbm with the code held at mid code and
+the rounding unit off, and the transistors' swing from the -25 dBm burst of the
+carrier deck. Both are measured with the swing testbench's post step, which
+skips 2 ns after each edge, so model.swing_error_pct compares like with like.
+For model.sensitivity_dbm, rtl/mt_cal.sv first calibrates the model at the
+link testbench's level_strap (level 3), and the model then receives the first
+32 bits of PRBS7 at 622 Mb/s at each level from -35 to -15 dBm. Bits are
+counted by the link's own bit counter with its latency search. When the model
+loses bits at -15 dBm itself, the bench prints -14, which fails the row.
+
+Parameters at each corner
+-------------------------
+
+These come from ``make model-params``, which runs ``signoff sim
+signoff/mirrortrim.toml model --corner CORNER`` at each corner (commit 2af1d35).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - k2 (mV/uW)
+     - 19.30
+     - 15.52
+     - 11.34
+     - 19.60
+   * - Psat (uW)
+     - 12.16
+     - 13.59
+     - 21.13
+     - 9.65
+   * - bb_n - bb_p at -30 / -25 / -20 dBm (mV)
+     - 18.2 / 47.0 / 107.0
+     - 14.7 / 38.8 / 90.2
+     - 10.9 / 30.8 / 77.3
+     - 18.2 / 45.0 / 97.6
+   * - tau_rise / tau_fall (ps)
+     - 92 / 101
+     - 101 / 127
+     - 97 / 109
+     - 62 / 84
+   * - S (mV/ps)
+     - 0.426
+     - 0.295
+     - 0.351
+     - 0.477
+   * - A1, L1 (mV)
+     - 3.02, 673
+     - 2.75, 489
+     - 2.81, 634
+     - 3.23, 737
+   * - f1 (MHz)
+     - 1135
+     - 871
+     - 1060
+     - 1282
+   * - A2, L2 (mV)
+     - 3.61, 853
+     - 3.36, 621
+     - 3.35, 908
+     - 3.80, 907
+   * - f2 (MHz)
+     - 2318
+     - 2006
+     - 2084
+     - 2569
+   * - Stage 1, stage 2 fit error (mV rms)
+     - 0.46, 9.8
+     - 0.38, 7.4
+     - 0.10, 5.4
+     - 0.23, 6.9
+   * - Voff (mV)
+     - 0.67
+     - 0.49
+     - 0.45
+     - 0.45
+   * - Vstep, Vround (mV)
+     - 4.630, -2.317
+     - 4.130, -2.070
+     - 4.114, -2.052
+     - 5.348, -2.688
+   * - Vtrip (mV)
+     - 1.10
+     - 4.78
+     - 6.16
+     - -0.53
+   * - Tdelay (ps), Q (mV ps2)
+     - 257, 2.33e+06
+     - 196, 4.83e+06
+     - 236, 5.73e+06
+     - 234, 1.54e+06
+
+The detector bench, with a stand-in for stage 1's input, gave 46.8 mV at tt and
+28.4 mV at slow_hot at -25 dBm. In the whole chain the envelope is 47.0 and
+30.8 mV, so the stand-in was close.
+
+Agreement with the transistors
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Transistors' swing at -25 dBm (mV)
+     - 449.9
+     - 314.5
+     - 275.2
+     - 486.1
+   * - Model's swing at -25 dBm (mV)
+     - 461.0
+     - 323.8
+     - 281.7
+     - 497.5
+   * - swing_error_pct
+     - 2.47
+     - 2.94
+     - 2.36
+     - 2.35
+   * - sensitivity_dbm (level 3)
+     - -32
+     - -31
+     - -30
+     - -32
+   * - Envelope-to-slicer bandwidth of the transistors, static deck (MHz)
+     - 762
+     - 602
+     - 684
+     - 872
+   * - Code held by mt_cal in the model, level 3
+     - 25
+     - 26
+     - 26
+     - 25
+   * - CPU seconds of the bench command, ngspice and Verilator included
+     - 137
+     - 163
+     - 172
+     - 171
+
+The model_agreement row holds the model's swing within 10% of the transistors'
+at every corner, and the model_sensitivity row holds the model error-free from
+-25 dBm up to -15 dBm at the default threshold. Both are met at every corner.
+The bench stays under 4 CPU minutes at every corner because the carrier deck,
+which takes about nine tenths of its time, is only 8.6 ns long.
+
+Sensitivity sweep
+-----------------
+
+``make sensitivity`` writes doc/sensitivity.csv. At each corner and threshold
+level, rtl/mt_cal.sv calibrates the model, and the model then receives 32
+PRBS7 bits at each level from -35 to -15 dBm. Each cell gives the lowest level
+in dBm from which the model is error-free up to -15 dBm ("none" where it loses
+bits at -15 dBm), then the bits lost at -25 and at -15 dBm. The table is from
+``make sensitivity`` at commit 7737cc5 with the parameters above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold (level)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - 0 LSB (0)
+     - none; 1 / 5
+     - none; 19 / 19
+     - none; 19 / 19
+     - none; 0 / 1
+   * - 2 LSB (1)
+     - -35; 0 / 0
+     - none; 0 / 5
+     - none; 0 / 1
+     - -35; 0 / 0
+   * - 4 LSB (2)
+     - -34; 0 / 0
+     - -33; 0 / 0
+     - -32; 0 / 0
+     - -33; 0 / 0
+   * - 6 LSB (3, default)
+     - -32; 0 / 0
+     - -31; 0 / 0
+     - -30; 0 / 0
+     - -32; 0 / 0
+
+Level 2 is the lowest threshold at which the model is error-free at both
+-25 and -15 dBm at every corner. At level 1 the model loses the lone zero after
+a run of ones at -15 dBm at the slow corners (5 bits at slow_cold, 1 at
+slow_hot), and at level 0 the decision sits on the no-carrier level, so the
+zeros are decided by the calibration residual alone and bits are lost at most
+levels. At level 3, the default, the model is error-free from -30 dBm up at
+slow_hot and from -32 dBm up at tt and fast_cold. The default threshold is set
+on the transistors, which need more than the model at -15 dBm (next section),
+so it stays at level 3.
+
+Calibration over swept offsets
+------------------------------
+
+``make calibration`` writes doc/calibration.csv. At each corner the model is
+calibrated by rtl/mt_cal.sv at level 0 with extra_offset_mv swept in 61 steps
+over the DAC's reach at the slicer input and a fifth beyond it at each end. The
+residual is the decision offset at the held code (vin_mv less Vtrip), and a
+search that ends at code 0 or 63 is out of range. The table is from
+``make calibration`` at commit 7737cc5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offsets in range (mV)
+     - Codes held
+     - Worst residual in range (mV)
+     - Out of range
+   * - tt
+     - -452 to 448
+     - 2 to 62
+     - -7.90
+     - 12 of 61
+   * - slow_cold
+     - -363 to 376
+     - 1 to 62
+     - 6.62
+     - 11 of 61
+   * - slow_hot
+     - -389 to 402
+     - 1 to 62
+     - 6.58
+     - 11 of 61
+   * - fast_cold
+     - -530 to 528
+     - 2 to 61
+     - 9.35
+     - 12 of 61
+
+Inside the range the residual stays within half an LSB at the slicer input at
+every corner (about 8.3 mV at tt, where a step of 4.63 mV at stage 1's output
+meets stage 2's gain of 3.6), so the search and the rounding unit hold their
+residual in the model. The range follows the DAC span that the dac bench
+measures on transistors (459.5, 371.6, 395.0 and 545.9 mV on the smaller side
+at tt, slow_cold, slow_hot and fast_cold, CI run of commit 4d5adc2) within the
+sweep's step of 15 to 22 mV. The largest residual, 9.35 mV at fast_cold,
+comes from that corner's larger step (5.35 mV at stage 1's output, half an LSB
+of about 10 mV at the slicer input).
+
+Where the model and the transistors disagree
+--------------------------------------------
+
+On transistors the link testbench (extracted core, level 3) is error-free at
+-25 dBm at every corner, loses 1 bit at -15 dBm at slow_cold (strong_signal
+row, link in the CI run of commit 4d5adc2) and loses 6 bits at -30 dBm at
+slow_hot (weak_signal, a stretch row, from the link run ``link --corner
+slow_hot --at pin_dbm=-30 --at rate_mbps=622`` on the current core). The
+design notes add the other threshold levels at -15 dBm. The model's figures
+are from the sweep above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Transistors (bits lost)
+     - Model (bits lost)
+   * - -25 dBm, level 3, every corner
+     - 0
+     - 0
+   * - -15 dBm, level 3, slow_cold
+     - 1
+     - 0
+   * - -30 dBm, level 3, slow_hot
+     - 6
+     - 0
+   * - -15 dBm, level 2, slow_cold
+     - 5
+     - 0
+   * - -15 dBm, level 1, tt / slow_hot
+     - 5 / 5
+     - 0 / 1
+   * - -25 dBm, level 0, tt
+     - 19
+     - 1
+
+Both agree at the specification's -25 dBm. At -15 dBm the model is about one
+threshold level too hopeful. The transistors' chain is late on the falling
+edge after a run of ones: on the overload bench the slicer input crosses the
+decision level 0.67 UI after the bit boundary on a falling edge and 0.05 UI
+after it on a rising one (tt, -15 dBm, from the design notes), a difference of
+0.62 UI. In the model the falling data edge comes 0.52 UI after the rising one
+at tt and -15 dBm (level 3, from the pattern's data edges, so the slicer's
+delay is counted on both edges alike). We put most of the gap down to stage
+1's recovery. At the end of the -20 dBm burst in the carrier deck (tt), stage 1's output on
+transistors falls from 79.9 to 49.9 mV in 100 ps once bb has settled, a time
+constant of about 210 ps, while the model's stage 1 recovers with the 140 ps of
+its .ac pole. The detector's own fall is in the model through its slew S.
+
+At slow_hot and level 3, -30 dBm is the lowest level at which the model is
+still error-free. The ones then sit about 20 mV above the decision level at the slicer input (101 mV
+of swing against 6 LSB), so the slicer answers late and a few millivolts
+decide the bit. The model has no noise and no mismatch, its detector fit is
+within 4% of the three fitted levels, and its residual comes from its own
+search, so a 1 dB difference at that edge is within what it can tell. At
+level 0 both lose bits. The count depends on the calibration residual, which
+the model does not share with the transistors.
+
+Where the model stops
+---------------------
+
+The model leaves out what the equations above do not name. In particular:
+
+* It has no noise, no mismatch and no supply or temperature change within a
+  run. Offsets enter only through extra_offset_mv, and the slicer has no
+  hysteresis.
+* Bias start-up and the supply ramp are not modelled. The testbench raises
+  bias_ok 120 ns after reset release (the transistors take 98 to 151 ns).
+* The stages recover from overload at their small-signal poles, so a falling
+  edge after a strong run comes early (previous section).
+* The tanh fits hold from no carrier up to -15 dBm. Above that the stages
+  limit more sharply than a tanh.
+* The detector fit is within 4% of the envelope at -30, -25 and -20 dBm and
+  follows the square law below -30 dBm.
+* The model switches the carrier within one 5 ps step, while the transistor
+  testbenches ramp the envelope over 80 ps. The fitted rise time includes that
+  ramp.
+* The slicer's law is fitted from 4 to 100 mV. At 2 mV it gives 1.5 to
+  2.6 ns, close to the slicer bench's 1.3 to 2.6 ns.
+* The DAC is linear with one step. Its mid-code error on transistors is under
+  0.06 mV at every corner, but mismatch DNL is not modelled.
+* Common mode is not modelled. The stage fits are made with the common mode
+  that the envelope itself moves (bb_p pulled down), as in the chain.
+
+Planted fault
+-------------
+
+tests/faults/match_shunt_slip.patch writes the pumped side's shunt MIM in
+the match of mt_frontend with l=11.6u for 1.16u, about ten times its
+capacitance. The match detunes, and in the model bench the envelope at -25 dBm
+falls from 47.0 to 0.42 mV (tt), the fitted k2 from 19.3 to 0.137 mV/uW, and
+the model loses bits even at -15 dBm, so model_sensitivity fails (the bench
+prints -14). model_agreement still holds (0.5%), because the model follows the
+broken chain and both swings are 4.5 mV. The fault's entry in
+signoff/benches/model.toml reruns the row at every corner. It was checked once,
+at tt, by ``signoff sim signoff/mirrortrim.toml model --corner tt`` in a copy of
+the repository at commit 7737cc5 with the patch applied; without the patch the
+row holds at every corner (table above).
