@@ -1,6 +1,4 @@
-// Testbench of the chain model around the calibration logic. It prints the
-// slicer input through one carrier burst at mid code, the calibration, and the
-// data edges of 32 PRBS7 bits at each carrier level, for mtmeas.model to judge.
+// Chain model with mt_cal around it; mtmeas.chain_model reads what it prints.
 
 `timescale 1ns / 1ps
 

@@ -1,16 +1,6 @@
-"""Chain model bench: block runs of the whole chain give the model's parameters,
-then the model runs at the same corner against the transistors' swing.
-
-Three ngspice decks run here. The carrier deck sends bursts at -25, -30 and -20 dBm
-(relative to the corner's pin_dbm) through the whole chain at mid code and gives the
-detector's levels, edges and slew, and the transistors' swing. The static deck holds the
-chain without carrier for the DAC codes, an .ac from the pumped emitter, a DC sweep
-of that emitter (stage 1) and of a current between stage 1's loads (stage 2, and
-the slicer's trip on a finer sweep). The slicer deck steps the slicer alone through several overdrives.
-"""
+"""Chain model bench: runs of the whole chain give the model's parameters, then the model meets the transistors."""
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -516,7 +506,7 @@ def main(argv=None):
         model_swing, errors, calibration = model_run(folder, parameter_file, settings["pin_dbm"], level)
         error_pct = fit.swing_error_pct(model_swing, carrier["swing_mv"])
         lowest = fit.sensitivity(errors, top_dbm=-15)
-    except (MeasurementError, ValueError, OSError) as error:
+    except (MeasurementError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model not measured: {error}", file=sys.stderr)
         return 1
 

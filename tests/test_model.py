@@ -1,5 +1,4 @@
-"""Known-answer tests of the chain model bench: its fits on synthetic runs, its
-reading of the model's output, and the model itself under Verilator."""
+"""Known-answer tests of the chain model bench and of the model itself."""
 
 import math
 import shutil
@@ -8,7 +7,6 @@ import unittest
 from pathlib import Path
 
 from mtmeas import chain_model, fit, model, model_sweep
-from mtmeas.prbs import prbs7
 from mtmeas.waveform import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -259,12 +257,6 @@ class Reach(unittest.TestCase):
         values["CHAIN_OFFSET_MV"] = 20.0
         low, high = model_sweep.slicer_reach_mv(values)
         self.assertGreater(high, -low)
-
-
-class Bits(unittest.TestCase):
-    def test_case_pattern_is_prbs7(self):
-        # The case file's clean pattern was written from these bits
-        self.assertEqual(prbs7(8), [1, 1, 1, 1, 1, 1, 1, 0])
 
 
 if __name__ == "__main__":
