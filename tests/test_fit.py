@@ -138,6 +138,20 @@ class Slew(unittest.TestCase):
         times, values = self.ramp(0.45e9)
         self.assertAlmostEqual(fit.fall_slew(times, values, 50e-12, 10e-12) / 0.45e9, 1.0, places=3)
 
+    def test_steeper_of_two_falls_in_both_orders(self):
+        times = [index * 1e-12 for index in range(800)]
+
+        def two_falls(first, second):
+            values, level = [], 0.2
+            for t, t_next in zip(times, times[1:] + [times[-1] + 1e-12]):
+                values.append(level)
+                rate = first if 100e-12 <= t < 200e-12 else second if 400e-12 <= t < 500e-12 else 0.0
+                level -= rate * (t_next - t)
+            return values
+
+        self.assertAlmostEqual(fit.fall_slew(times, two_falls(0.3e9, 0.5e9), 50e-12, 10e-12) / 0.5e9, 1.0, places=3)
+        self.assertAlmostEqual(fit.fall_slew(times, two_falls(0.5e9, 0.3e9), 50e-12, 10e-12) / 0.5e9, 1.0, places=3)
+
     def test_rising_record_fails(self):
         times, values = self.ramp(0.45e9)
         with self.assertRaises(MeasurementError):
