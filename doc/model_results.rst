@@ -87,7 +87,7 @@ never has more than two ngspice processes.
      - Source
    * - k2, Psat
      - Carrier deck: bursts at -25, -30 and -20 dBm through the whole chain at
-       mid code with the rounding unit off, trap at 1 ps steps. bb_n - bb_p on
+       mid code with the rounding unit off, trap with a 1 ps maximum step. bb_n - bb_p on
        each level, less the no-carrier level, is fitted to
        k2 P / (1 + P / Psat) on a log scale.
    * - tau_rise, tau_fall
@@ -137,8 +137,11 @@ The bench then writes mt_chain_params.svh in its run folder, builds the model
 with rtl/mt_cal.sv around it (model/mt_chain_bench.sv) and runs it. The
 model's swing comes from a burst at pin_dbm with the code held at mid code and
 the rounding unit off, and the transistors' swing from the -25 dBm burst of the
-carrier deck. Both are measured with the swing testbench's post step, which
-skips 2 ns after each edge, so model.swing_error_pct compares like with like.
+carrier deck. Both are measured by the swing testbench's own measurement
+(mtmeas.swing), which skips 2 ns after each edge. The carrier deck keeps its
+windows to 0.5 ns to stay short, and its swing is within 0.2 mV of the swing
+testbench's at every corner (449.9 against 449.8 mV at tt, swing in the CI run
+of commit 4d5adc2).
 For model.sensitivity_dbm, rtl/mt_cal.sv first calibrates the model at the
 link testbench's level_strap (level 3), and the model then receives the first
 32 bits of PRBS7 at 622 Mb/s at each level from -35 to -15 dBm. Bits are
