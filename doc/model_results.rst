@@ -435,7 +435,12 @@ delay is counted on both edges alike). We put most of the gap down to stage
 1's recovery. At the end of the -20 dBm burst in the carrier deck (tt), stage 1's output on
 transistors falls from 79.9 to 49.9 mV in 100 ps once bb has settled, a time
 constant of about 210 ps, while the model's stage 1 recovers with the 140 ps of
-its .ac pole. The detector's own fall is in the model through its slew S.
+its .ac pole. The detector's own fall is in the model through its slew S. In a
+trial outside the bench, with f1 set at each corner to that recovery rate (749,
+582, 691 and 846 MHz) and every other parameter as above, the model loses 5
+bits at -15 dBm at level 2 and slow_cold and 5 at level 1 and slow_hot, as the
+transistors do, but still none at level 3 and slow_cold or at level 1 and tt.
+The bench keeps the .ac pole, which sets the chain's small-signal bandwidth.
 
 At slow_hot and level 3, -30 dBm is the lowest level at which the model is
 still error-free. The ones then sit about 20 mV above the decision level at the slicer input (101 mV
