@@ -393,10 +393,11 @@ Where the model and the transistors disagree
 
 On transistors the link testbench (extracted core, level 3) is error-free at
 -25 dBm at every corner, loses 1 bit at -15 dBm at slow_cold (strong_signal
-row, link in the CI run of commit 4d5adc2) and loses 6 bits at -30 dBm at
-slow_hot (weak_signal, a stretch row, from the link run ``link --corner
-slow_hot --at pin_dbm=-30 --at rate_mbps=622`` on the current core). The
-design notes add the other threshold levels at -15 dBm. The model's figures
+row, ``link --corner slow_cold --at pin_dbm=-15 --at rate_mbps=622`` on the
+core with poly dummies) and is error-free at -30 dBm at slow_hot (weak_signal,
+a stretch row, ``link --corner slow_hot --at pin_dbm=-30 --at
+rate_mbps=622`` on the same core). The design notes add the other threshold
+levels at -15 dBm. The model's figures
 are from the sweep above.
 
 .. list-table::
@@ -412,7 +413,7 @@ are from the sweep above.
      - 1
      - 0
    * - -30 dBm, level 3, slow_hot
-     - 6
+     - 0
      - 0
    * - -15 dBm, level 2, slow_cold
      - 5
@@ -443,11 +444,12 @@ transistors do, but still none at level 3 and slow_cold or at level 1 and tt.
 The bench keeps the .ac pole, which sets the chain's small-signal bandwidth.
 
 At slow_hot and level 3, -30 dBm is the lowest level at which the model is
-still error-free. The ones then sit about 20 mV above the decision level at the slicer input (101 mV
-of swing against 6 LSB), so the slicer answers late and a few millivolts
-decide the bit. The model has no noise and no mismatch, its detector fit is
-within 4% of the three fitted levels, and its residual comes from its own
-search, so a 1 dB difference at that edge is within what it can tell. At
+still error-free, and the transistors are error-free there too. The ones
+then sit about 20 mV above the decision level at the slicer input (101 mV of
+swing against 6 LSB), so the slicer answers late and a few millivolts decide
+the bit. The model has no noise and no mismatch, its detector fit is within 4%
+of the three fitted levels, and its residual comes from its own search, so it
+cannot place that edge closer than about 1 dB. At
 level 0 both lose bits. The count depends on the calibration residual, which
 the model does not share with the transistors.
 
