@@ -405,8 +405,8 @@ slow_cold is the corner where the drawn core keeps the least bandwidth, so the
 falling edge after a run of ones comes latest there. With the poly dummies in
 the core, level 2 loses 5 bits at -15 dBm at slow_cold (``link --corner
 slow_cold --at pin_dbm=-15``, with the deck's strap set to 2 in a copy),
-against the 1 bit that level 3 loses there (strong_signal row, link bench in
-the CI run). No level is error-free at -15 dBm at every corner, so the default
+against the 1 bit that level 3 loses there (strong_signal row, ``link
+--corner slow_cold --at pin_dbm=-15 --at rate_mbps=622`` on the same core). No level is error-free at -15 dBm at every corner, so the default
 stays at level 3, the lowest level with the fewest errors, and strong_signal
 stays open.
 

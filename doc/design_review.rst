@@ -252,3 +252,87 @@ core.
        saturation is the next circuit step.
      - bandwidth row of signoff/mt_core.toml and of signoff/mirrortrim.toml
        on the extracted core
+
+Review of the model and the calibration logic
+---------------------------------------------
+
+The model and the logic's own testbenches were reviewed in the same way, by
+working cases through them: the model against the transistors at the levels
+that both can run, and the logic through its sequences with a deliberate bug
+for every check. The model's equations, fits and results are in the chain
+model document (doc/model_results.rst), and the logic's sequence is in the
+datasheet's power-up and calibration sections.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model's parameters are only as current as the netlist they were
+       fitted on. Parameters kept by hand would let a layout or schematic slip
+       pass the model's rows while the transistors change.
+     - serious
+     - The model bench fits every parameter at its corner in every run, from
+       the whole chain with the extracted core and its inner nets probed, and
+       the committed parameter files are only what ``make model-params``
+       wrote.
+     - model_agreement and model_sensitivity rows (model bench at every
+       corner), planted fault match_shunt_slip, which the sensitivity row
+       catches
+   * - A tanh has a softer knee than an NMOS pair, so a stage fitted over the
+       whole ±300 mV sweep put the model's swing 6.9% high at tt.
+     - minor
+     - Each stage is fitted only over the inputs that the chain meets from
+       no carrier up to -15 dBm (2.5% at tt).
+     - model_agreement row, tests/test_fit.py
+   * - The slicer's delay does not follow 1/V of overdrive; that law missed
+       the slicer's measured delays by up to 20%, and the delay decides the
+       late bits at the ends of the sweep.
+     - minor
+     - The slicer integrates its overdrive twice, fitted to the slicer's own
+       steps from 4 to 100 mV (within 7%).
+     - slicer deck of the model bench, tests/test_fit.py
+   * - After a strong run of ones the transistors' stage 1 recovers with
+       about 210 ps against the 140 ps of its .ac pole, so the model is about
+       one threshold level too hopeful at -15 dBm.
+     - minor
+     - Kept as a stated limit: the model keeps the .ac pole that sets the
+       small-signal bandwidth, and the default threshold is chosen on the
+       transistors (level 3), not on the model (level 2).
+     - the disagreement table of the chain model document; strong_signal
+       row on transistors
+   * - An unknown input that reaches an if statement is taken as false in RTL
+       simulation, so a reset test of the RTL alone can pass logic whose
+       gates go unknown.
+     - serious
+     - The reset test runs on the RTL and on a Yosys gate netlist of mt_cal
+       with the kit's cell models, and counts both.
+     - logic_reset row (reset bench)
+   * - A testbench check that no bug can trip proves nothing.
+     - serious
+     - Every check of the logic testbench has a deliberate bug in
+       tests/logic/mutants; 16 of the 17 are caught. The slicer read from the
+       first synchroniser flop is missed, because the model has no
+       metastability, and is listed as a miss.
+     - ``make logic-mutants``, tests/logic/mutants/missed.txt
+   * - The threshold step after a search that ends near code 0 would wrap
+       round to the top of the range, and data would stick at 1.
+     - serious
+     - The step saturates at the code's ends.
+     - logic_bench row (level cases near code 0), mutant threshold_wraps
+   * - A reset during data must mute the LNA at once, before the restarted
+       search changes the code.
+     - serious
+     - mute is set asynchronously by reset and the search restarts from mid
+       code.
+     - logic_bench row (reset during search and during data), mutants
+       mute_not_reset and unmuted_during_search
+   * - The reset synchroniser's removal check is the worst hold path at the
+       fast corner.
+     - minor
+     - None needed at 50 MHz: it holds with the 5% derate and 0.1 ns of
+       margin.
+     - flow_hold row (flow bench)
