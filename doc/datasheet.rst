@@ -294,6 +294,11 @@ mt_slicer and the input network as schematics.
      - 268 mV (slow_hot) to 449 mV (tt)
      - slow_hot
      - link (slow_hot in the figure below, tt from ``make demo``)
+   * - Lowest error-free input power, model, level 3 (error-free from there
+       to -15 dBm)
+     - -32 to -30 dBm
+     - slow_hot
+     - model sweep (sensitivity figure below)
    * - Detector envelope at -25 dBm, 50 uA a junction (tt and slow_hot
        only)
      - 34.0 mV (slow_hot) to 40.5 mV (tt)
@@ -357,11 +362,26 @@ in the caption.
    network fed from a kit PMOS mirror, ``signoff sim signoff/mirrortrim.toml
    detector_bias --corner tt,slow_hot``, drawn by tools/plots/detector_bias.py.
 
-The sensitivity sweep from -35 to -15 dBm and the calibration over swept
-offsets come from the model. ``make plots`` draws them from doc/sensitivity.csv
-and doc/calibration.csv, which the model's make targets write, with
-tools/plots/sensitivity.py and tools/plots/calibration.py. This revision has
-neither table, so those two plots are not drawn yet.
+.. figure:: sensitivity.png
+
+   Slicer-input swing (left) and bit errors in 32 PRBS7 bits (right) against
+   input power at the default threshold (level 3), from the real-number model
+   with its parameters fitted at each corner. The model receives without error
+   from -32 dBm (tt and fast_cold), -31 dBm (slow_cold) and -30 dBm
+   (slow_hot) up to -15 dBm. doc/sensitivity.csv, written by ``make
+   sensitivity`` (``python3 -m mtmeas.model_sweep sensitivity``) with the
+   parameters of commit 7737cc5, drawn by tools/plots/sensitivity.py.
+
+.. figure:: calibration.png
+
+   Residual offset at the slicer input after calibration at level 0 against
+   the offset before it, 61 offsets a corner reaching a fifth past each end of
+   the DAC's span, from the model. Crosses are searches that end at code 0 or
+   63, and the view stops at three times the 12 mV limit (dashed). The worst
+   residual within the span is 9.35 mV, at fast_cold, whose LSB is the
+   largest. doc/calibration.csv, written by ``make calibration`` (``python3 -m
+   mtmeas.model_sweep calibration``) with the parameters of commit 7737cc5,
+   drawn by tools/plots/calibration.py.
 
 .. figure:: mt_core.png
 
