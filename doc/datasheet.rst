@@ -306,9 +306,10 @@ mt_slicer and the input network as schematics.
      - detector_bias (figure below)
 
 The DAC's span runs over the design's 450 mV window (an LSB of at most
-14.3 mV) at tt and fast_cold, where the LSB is 16.2 and 19.9 mV, and a trim made at one end of 0 to 85 C holds
-12 mV at the other end in only 26 (slow_cold) and 23 (slow_hot) of 40 samples.
-Both stand on the project's pending list with the reasons.
+14.3 mV) at tt and fast_cold, where the LSB is 16.2 and 19.9 mV. A trim made
+at one end of 0 to 85 C holds 12 mV at the other end in only 26 (slow_cold)
+and 23 (slow_hot) of 40 samples. Both stand on the project's pending list with
+the reasons.
 
 Figures of every row
 --------------------
