@@ -653,8 +653,9 @@ Input match after the core was drawn
    match was tuned with. detector_match now gives S11 at 60 GHz of -4.0,
    -9.4, -9.8 and -1.4 dB at tt, slow_cold, slow_hot and fast_cold, with the
    best match between 62.6 and 69.4 GHz, against -11.9 to -13.0 dB at the
-   typical and slow corners before. The detector bench's envelope at slow_hot
-   rose from 28.4 to 34.0 mV, and the whole chain on the extracted core meets
+   typical and slow corners before. The detector_bias bench gives 34.0 mV of
+   envelope at slow_hot and 50 uA, against the 28.4 mV that the detector
+   bench gave with the wire loads, and the whole chain on the extracted core meets
    its swing and bit-error rows at every corner, so nothing was retuned. The
    match of the extracted core itself has no bench yet; a deck that feeds the
    input network into the extracted core through the whole chain is the next
