@@ -193,26 +193,9 @@ DETECTOR_COLUMNS = ["ibias_ua", "envelope_mv", "pole_ghz", "headroom_mv"]
 
 def detector_sweep(path):
     """{column: values} of the detector_bias bench's table, ordered by bias current."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != DETECTOR_COLUMNS:
+    table = read_table(path)
+    if list(table) != DETECTOR_COLUMNS:
         raise MeasurementError(f"{path}: the header is not {' '.join(DETECTOR_COLUMNS)}")
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: fewer than two bias points")
-    table = {name: [] for name in DETECTOR_COLUMNS}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(DETECTOR_COLUMNS):
-            raise MeasurementError(f"{path}:{number}: {len(words)} values under {len(DETECTOR_COLUMNS)} names")
-        for name, word in zip(DETECTOR_COLUMNS, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: '{word}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}:{number}: {word} under {name}")
-            table[name].append(value)
     currents = table["ibias_ua"]
     if any(b <= a for a, b in zip(currents, currents[1:])):
         raise MeasurementError(f"{path}: bias currents do not rise")
