@@ -660,3 +660,22 @@ Input match after the core was drawn
    match of the extracted core itself has no bench yet; a deck that feeds the
    input network into the extracted core through the whole chain is the next
    step, and the datasheet quotes no S11 until then.
+
+CI time
+   The whole CI run (.ci/run on a clean clone, empty HOME, eight cores) took
+   59.5 minutes and 381 CPU minutes at commit f0480d0, against 40 minutes
+   allowed. The trim samples, the link runs and the crossings carry most of
+   it, and ngspice spends about 90% of each whole-chain run evaluating
+   devices (calibrate at tt: 110 of 124 s is matrix load). Three attempts:
+   the trim's sweeps were narrowed (held code over ±30 uA, mid code at twice
+   the step); the trim's calibration transient runs at reltol 1e-3, which
+   takes 40% fewer steps and held the same codes in the samples compared at
+   slow_cold and slow_hot, while the sweeps stay at 1e-4; and the MOS dummies
+   became poly (Drawn core, above), a quarter of every whole-chain step. At
+   commit 5ce42db the run took 46.6 minutes and 286 CPU minutes, with the
+   model, logic and flow benches and the model's fault added. The spec check
+   took 37.1 minutes for 249 CPU minutes of runs: the four link runs at
+   -15 dBm start last, at about 26 minutes, and the fast_cold one alone takes
+   10.5 minutes, so the last 10 minutes run on four cores or fewer. The
+   planted faults take 5.7 minutes more, most of it the swing fault's four
+   runs. Starting the -15 dBm links first is the next step.
