@@ -13,20 +13,24 @@ mirrortrim is the receive back end of a short-range 60 GHz on-off-keying link on
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone of commit 4d5adc2 with an empty HOME, eight cores), which runs `signoff run` on each configuration. The whole-chain rows simulate the drawn core from its capacitance extraction, with mt_bias, mt_slicer and the input network as schematics (signoff's table calls these runs "on the schematic" because those blocks are not drawn). `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one figure.
+Every figure below comes from one CI run (`.ci/run` on a clean clone of commit 5ce42db with an empty HOME, eight cores), which runs `signoff run` on each configuration. The whole-chain rows simulate the drawn core from its capacitance extraction, with mt_bias, mt_slicer and the input network as schematics (signoff's table calls these runs "on the schematic" because those blocks are not drawn). The model rows come from the real-number model, whose parameters the model bench fits from runs of the whole chain at the same corner. `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one figure. The datasheet (doc/datasheet.rst) lists every figure with its source and run.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Bit errors, 32 PRBS7 bits, 622 Mb/s, -25 dBm (0) | 0 | 0 | 0 | 0 | link |
 | Power while receiving (3 mW at tt) | 2.16 mW | | | | link |
-| Slicer-input swing at -25 dBm (at least 100 mV) | 449.8 mV | 314.6 mV | 275.2 mV | 485.9 mV | swing |
-| Envelope-to-slicer bandwidth (at least 600 MHz) | 762.4 MHz | 602.0 MHz | 684.8 MHz | 872.2 MHz | bandwidth |
+| Slicer-input swing at -25 dBm (at least 100 mV) | 449.8 mV | 314.6 mV | 275.2 mV | 486.2 mV | swing |
+| Envelope-to-slicer bandwidth (at least 600 MHz) | 763.4 MHz | 602.8 MHz | 685.7 MHz | 873.3 MHz | bandwidth |
 | Slicer-input noise, 1 to 622 MHz, from .noise (at most 6 mV) | 1.58 mV | 1.40 mV | 1.65 mV | 1.57 mV | noise |
 | Trim DAC span, smaller side (at least 300 mV) | 459.5 mV | 371.6 mV | 395.0 mV | 545.9 mV | dac |
 | done after reset release (at most 1000 ns) | 756.1 ns | 776.2 ns | 756.2 ns | 736.1 ns | calibrate |
-| Reference settled after the ramp, 10 ns and 10 us (at most 500 ns) | 72.0 ns | 78.6 ns | 72.8 ns | 96.8 ns | startup |
-| Residual after trim within 12 mV (39 of 40) | | 40 of 40, worst 7.66 mV | 40 of 40, worst 7.66 mV | | trim |
-| Offset before trim, 40 samples (reported) | | -118.3 to 88.3 mV | -129.7 to 109.9 mV | | trim |
+| Reference settled after the ramp, 10 ns and 10 us (at most 500 ns) | 71.9 ns | 78.6 ns | 72.8 ns | 96.8 ns | startup |
+| Residual after trim within 12 mV (39 of 40) | | 40 of 40, worst 5.94 mV | 40 of 40, worst 7.57 mV | | trim |
+| Offset before trim, 40 samples (reported) | | -54.5 to 89.8 mV | -77.1 to 119.8 mV | | trim |
+| Model swing against the transistors' at -25 dBm (within 10%) | 2.47% | 2.94% | 2.36% | 2.35% | model |
+| Logic testbench failures around the model (0) | 0 | | | | logic |
+| Unknown outputs after reset, RTL and gates (0) | 0 | | | | reset |
+| Routing violations, worst setup and hold slack at slow and fast, 5% derate | 0, 14.38 ns, 0.094 ns | | | | flow |
 | Stretch: bit errors at -30 dBm | 0 | 0 | 0 | 0 | link |
 | Stretch: bit errors at 1.244 Gb/s, -25 dBm | 0 | | | | link |
 
@@ -35,15 +39,18 @@ The project adds rows of its own:
 | Project row (limit) | tt | slow_cold | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Bit errors at -15 dBm (0), strong_signal | 0 | 1, not met | 0 | 0 | link |
-| DAC span over 40 mismatch samples (each at least 300 mV), dac_span_mismatch | | smallest 322.4 mV | smallest 365.6 mV | | dac |
+| Model's error-free sensitivity (-25 dBm or lower), model_sensitivity | -32 dBm | -31 dBm | -30 dBm | -32 dBm | model |
+| DAC span over 40 mismatch samples (each at least 300 mV), dac_span_mismatch | | smallest 341.8 mV | smallest 374.7 mV | | dac |
 | Phase margin of the Vbe/R loop (at least 45 degrees), bias_loop_margin | 62.6 | 71.0 | 70.0 | 54.9 | bias_loop |
 | bias_ok after reset release, 10 ns ramp (at most 200 ns), bias_ok_time | 116.0 ns | 151.1 ns | 134.3 ns | 98.3 ns | calibrate |
-| Worst output when bias_ok rises, 10 ns / 10 us ramp (at most 5%), bias_ok_settled | 0.98 / 20.0%, not met | 1.74 / 16.0%, not met | 1.72 / 14.3%, not met | 0.47 / 23.4%, not met | startup |
-| Trim held at the other end of 0 to 85 C within 12 mV (39 of 40), trim_other_end | | 26 of 40, not met | 23 of 40, not met | | trim |
+| Worst output when bias_ok rises, 10 ns / 10 us ramp (at most 5%), bias_ok_settled | 0.98 / 20.0%, not met | 1.74 / 16.0%, not met | 1.72 / 14.3%, not met | 0.46 / 23.4%, not met | startup |
+| Trim held at the other end of 0 to 85 C within 12 mV (39 of 40), trim_other_end | | 26 of 40, not met | 30 of 40, not met | | trim |
 
-The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach. done comes 716.1 to 776.1 ns after reset release and bias_ok 88.0 to 152.2 ns after it, and the reference settles within 54.1 to 113.5 ns. bias_ok on the 10 us ramp misses there too (9.0 to 23.7%).
+The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach. done comes 716.1 to 776.1 ns after reset release and bias_ok 88.0 to 152.2 ns after it, and the reference settles within 48.8 to 113.4 ns. bias_ok on the 10 us ramp misses there too (9.0 to 23.7%).
 
-The drawn core (signoff/mt_core.toml, SIGNOFF PASS) has zero DRC errors and an LVS match, its area is 18,387 um2, and the bandwidth through its extraction is 762.4, 602.0, 684.8 and 872.2 MHz at tt, slow_cold, slow_hot and fast_cold. Its picture is doc/mt_core.png, drawn by tools/layout_png.py (`make layout-png`).
+The drawn core (signoff/mt_core.toml, SIGNOFF PASS) has zero DRC errors and an LVS match, its area is 18,387 um2, and the bandwidth through its extraction is 763.4, 602.8, 685.7 and 873.3 MHz at tt, slow_cold, slow_hot and fast_cold. Its picture is doc/mt_core.png, drawn by tools/layout_png.py (`make layout-png`).
+
+The model's sensitivity sweep from -35 to -15 dBm and its calibration over swept offsets are in doc/model_results.rst, with the cases where the model and the transistors disagree. The four planted faults (stage 1's inputs swapped, a slipped capacitor in the input match that moves the model's sensitivity, a load bar on the wrong side of the layout, and a search that keeps a wrong bit) are each caught in that run.
 
 The rows that are not met, the parts still to be built and the reasons are in `signoff/pending`, which CI prints. The design notes keep the attempts made on each.
 
@@ -74,7 +81,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 | `make plots` | Runs the benches behind the datasheet's plots and draws them into doc/ |
 | `make datasheet-table SIGNOFF_RUN=DIR` | Writes doc/datasheet_figures.rst from the reports of a whole signoff run |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores) took 59.5 minutes and 381 CPU minutes, over the 40 minutes allowed; most of it goes to the 80 trim samples, the 13 link runs and the crossings configuration. One link run on the extracted core takes about 5 CPU minutes.
+The whole CI run (`.ci/run` on a clean clone of commit 5ce42db with an empty HOME, eight cores) took 46.6 minutes and 286 CPU minutes, over the 40 minutes that the project allows, and ci_time stays on the pending list. The 80 trim samples and the 13 link runs carry most of it; one link run on the extracted core takes 4 to 10.5 CPU minutes.
 
 ## Layout of the tree
 
