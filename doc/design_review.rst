@@ -260,7 +260,7 @@ The model and the logic's own testbenches were reviewed in the same way, by
 working cases through them: the model against the transistors at the levels
 that both can run, and the logic through its sequences with a deliberate bug
 for every check. The model's equations, fits and results are in the chain
-model document (doc/model_results.rst), and the logic's sequence is in the
+model document (Chain model), and the logic's sequence is in the
 datasheet's power-up and calibration sections.
 
 .. list-table::

@@ -141,7 +141,7 @@ carrier deck. Both are measured by the swing testbench's own measurement
 (mtmeas.swing), which skips 2 ns after each edge. The carrier deck keeps its
 windows to 0.5 ns to stay short, and its swing is within 0.2 mV of the swing
 testbench's at every corner (449.9 against 449.8 mV at tt, swing in the CI run
-of commit 4d5adc2).
+of commit 5ce42db).
 For model.sensitivity_dbm, rtl/mt_cal.sv first calibrates the model at the
 link testbench's level_strap (level 3), and the model then receives the first
 32 bits of PRBS7 at 622 Mb/s at each level from -35 to -15 dBm. Bits are
@@ -383,7 +383,7 @@ every corner (about 8.3 mV at tt, where a step of 4.63 mV at stage 1's output
 meets stage 2's gain of 3.6), so the search and the rounding unit hold their
 residual in the model. The range follows the DAC span that the dac bench
 measures on transistors (459.5, 371.6, 395.0 and 545.9 mV on the smaller side
-at tt, slow_cold, slow_hot and fast_cold, CI run of commit 4d5adc2) within the
+at tt, slow_cold, slow_hot and fast_cold, CI run of commit 5ce42db) within the
 sweep's step of 15 to 22 mV. The largest residual, 9.35 mV at fast_cold,
 comes from that corner's larger step (5.35 mV at stage 1's output, half an LSB
 of about 10 mV at the slicer input).
