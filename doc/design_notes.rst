@@ -218,7 +218,10 @@ net, and ngspice evaluated them at every step: they were 75 of the core's
 at tt, 124 against 93 s of analysis on the same deck with them taken out,
 same done time and code). With poly dummies DRC and LVS still pass, the
 core's bandwidth at slow_cold went from 602.0 to 602.8 MHz (bandwidth),
-and calibrate at tt gives the same done time (756.1 ns) and code (26).
+and calibrate at tt gives the same done time (756.1 ns) and code (26). At
+the five crossings of signoff/crossings.toml the core's own bandwidth deck
+(core_bandwidth, run once with those corners outside CI) gives 653.5 MHz at
+tt_wcs_low_cold, the lowest, to 915.5 MHz at fast_low_hot.
 
 The extraction costs about 23% of the schematic's bandwidth at every corner
 (``signoff run signoff/mt_core.toml`` against ``signoff sim

@@ -201,6 +201,10 @@ class DetectorSweep(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             readers.detector_sweep(CASES / "plots_detector_bias_missing.txt")
 
+    def test_pole_not_found_fails(self):
+        with self.assertRaises(MeasurementError):
+            readers.detector_sweep(CASES / "plots_detector_bias_no_pole.txt")
+
 
 class Sensitivity(unittest.TestCase):
     def test_error_free_floor_of_each_corner(self):

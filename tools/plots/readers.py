@@ -199,6 +199,10 @@ def detector_sweep(path):
     currents = table["ibias_ua"]
     if any(b <= a for a, b in zip(currents, currents[1:])):
         raise MeasurementError(f"{path}: bias currents do not rise")
+    # a .meas that found nothing leaves a zero in the bench's table
+    for name in ("envelope_mv", "pole_ghz"):
+        if min(table[name]) <= 0:
+            raise MeasurementError(f"{path}: {name} is not positive at every bias")
     return table
 
 
