@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import chain_model, fit
+from . import chain_model, fit, ngspice
 from .offset import trip_point
 from .swing import swing
 from .waveform import MeasurementError, column, mean_between, read_table
@@ -268,22 +268,6 @@ def decks(settings):
     return {"carrier": carrier, "static": static, "slicer": slicer}, events
 
 
-def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    words = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode} on {name}; see {log}")
-    for line in words.splitlines():
-        lowered = line.lower().strip()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
-            raise MeasurementError(f"ngspice on {name}: {line.strip()} (see {log})")
-    return words
-
-
 def printed(log_text, name):
     """Value printed by ngspice's print as 'name = value'; the last one wins."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.MULTILINE)
@@ -458,10 +442,10 @@ def block_runs(settings):
     folder = settings["folder"]
     texts, events = decks(settings)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        carrier_job = pool.submit(run_ngspice, folder, "carrier", texts["carrier"])
+        carrier_job = pool.submit(ngspice.run, folder, "carrier", texts["carrier"])
 
         def static_then_slicer():
-            return run_ngspice(folder, "static", texts["static"]), run_ngspice(folder, "slicer", texts["slicer"])
+            return ngspice.run(folder, "static", texts["static"]), ngspice.run(folder, "slicer", texts["slicer"])
 
         other_job = pool.submit(static_then_slicer)
         static_log, _ = other_job.result()

@@ -10,10 +10,10 @@ other end, because a trim made cold must still hold hot.
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
+from . import ngspice
 from .offset import decision_offset, trip_point
 from .waveform import MeasurementError, column, read_table
 
@@ -153,18 +153,7 @@ def run_ngspice(folder, text):
     # The harness names its d_cosim library under $ROOT, which signoff fills in for decks only.
     harness = (ROOT / "benches" / "logic_harness.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "logic_harness.spice").write_text(harness)
-    path = folder / "trim.sp"
-    path.write_text(text)
-    log = folder / "trim.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    words = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode}; see {log}")
-    for line in words.splitlines():
-        if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
-            raise MeasurementError(f"ngspice: {line.strip()} (see {log})")
-    return words
+    return ngspice.run(folder, "trim", text)
 
 
 def held_code(folder, vdd):
