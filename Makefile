@@ -10,7 +10,7 @@ LEAF_CELLS = mt_detector mt_amp mt_dac mt_bias mt_slicer
 NETLISTS = $(LEAF_CELLS:%=build/%.spice)
 VLNGGEN = $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: all netlists cosim test unit rtl-test signoff demo drift clean layout layout-png
+.PHONY: all netlists cosim test unit rtl-test signoff signoff-crossings signoff-mirrortrim demo drift clean layout layout-png
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -71,12 +71,16 @@ rtl-test: | build
 	grep -q '^failures = 0$$' build/rtl/mt_cal_test.log
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with every failure on signoff/pending.
+# The crossings run beside the receive chain, whose last runs would otherwise
+# leave cores idle, and each prints its report when it ends.
 signoff: all
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/mt_core.toml
-	signoff run signoff/crossings.toml
-	signoff run signoff/mirrortrim.toml
+	$(MAKE) --no-print-directory --output-sync=target -j2 signoff-crossings signoff-mirrortrim
+
+signoff-crossings signoff-mirrortrim: signoff-%:
+	signoff run signoff/$*.toml
 
 # Offset drift from 0 to 85 C of each mismatch group, one kit sigma each, at mid code
 drift: netlists

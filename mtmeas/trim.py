@@ -21,10 +21,14 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMIT_MV = 12.0
 OTHER_END = {0.0: 85.0, 85.0: 0.0}
 STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-SWEEP_UA = (-80.0, 80.0)
-# At a held code the trip lies within a few LSB of zero current, so those
-# sweeps cover +-30 uA (about +-100 mV at the slicer input) and cost less.
-HELD_SWEEP_UA = (-30.0, 30.0)
+# One uA between the load nodes moves the slicer input by about 6.6 mV at
+# slow_cold. The offset before trim has reached 140 mV, so the mid-code sweep
+# covers +-40 uA (about +-260 mV).
+SWEEP_UA = (-40.0, 40.0)
+# At a held code the trip lies within a few LSB of zero current, even at the
+# other end of the temperature range (residuals up to 35 mV), so those sweeps
+# cover +-16 uA (about +-105 mV) and cost less.
+HELD_SWEEP_UA = (-16.0, 16.0)
 # Steps of the sweep, in turn. Each lands on zero current from both ranges. At
 # slow_hot a sample now and then loses convergence at one sweep point beside the
 # trip, with ngspice naming the detector junction, so the session is run again
