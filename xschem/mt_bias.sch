@@ -191,24 +191,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 840 750 0 0 {name=l77 lab=vcz}
 C {devices/lab_pin.sym} 840 810 0 0 {name=l78 lab=vss}
 T {dominant pole of the Vbe loop, zero with RZ} 800 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=MB[4:0]
-w=0.5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1280 810 0 0 {name=l79 lab=nd}
-C {devices/lab_pin.sym} 1240 780 0 0 {name=l80 lab=pb}
-C {devices/lab_pin.sym} 1280 750 0 0 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 1280 780 0 0 {name=l82 lab=vdd}
-T {beta share, 1 uA each, count sets the TC} 1220 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=MV[10:0]
-w=0.5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1700 810 0 0 {name=l83 lab=nd}
-C {devices/lab_pin.sym} 1660 780 0 0 {name=l84 lab=vd}
-C {devices/lab_pin.sym} 1700 750 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 1700 780 0 0 {name=l86 lab=vdd}
-T {Vbe share, 1 uA each, count sets the TC} 1640 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=MSUM[1:0]
 w=8u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
@@ -218,15 +200,6 @@ C {devices/lab_pin.sym} 2080 780 0 0 {name=l88 lab=nd}
 C {devices/lab_pin.sym} 2120 810 0 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2120 780 0 0 {name=l90 lab=vss}
 T {sum diode, 2:1 onto MDAC} 2060 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MDAC
-w=8u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 20 1010 0 0 {name=l91 lab=ibias_dac}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l92 lab=nd}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l93 lab=vss}
-C {devices/lab_pin.sym} 20 1040 0 0 {name=l94 lab=vss}
-T {10 uA sink, long L to ride out the DAC line} -40 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RL
 w=0.5e-6 l=250e-6 model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
@@ -428,3 +401,111 @@ C {devices/lab_pin.sym} 1240 2080 0 0 {name=l174 lab=nb}
 C {devices/lab_pin.sym} 1280 2110 0 0 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 1280 2080 0 0 {name=l176 lab=vss}
 T {small sink for tr_x} 1220 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MBA[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 20 2310 0 0 {name=l177 lab=mb_a[1:0]}
+C {devices/lab_pin.sym} -20 2340 0 0 {name=l178 lab=pb}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l179 lab=nc}
+C {devices/lab_pin.sym} 20 2340 0 0 {name=l180 lab=vdd}
+T {beta share, 2 stacks of 4 MP4 units (5 uA), count sets the TC} -40 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2340 0 0 {name=MBB[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 440 2310 0 0 {name=l181 lab=mb_b[1:0]}
+C {devices/lab_pin.sym} 400 2340 0 0 {name=l182 lab=pb}
+C {devices/lab_pin.sym} 440 2370 0 0 {name=l183 lab=mb_a[1:0]}
+C {devices/lab_pin.sym} 440 2340 0 0 {name=l184 lab=vdd}
+T {in series with the unit above, same unit as the diode} 380 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2340 0 0 {name=MBC[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 860 2310 0 0 {name=l185 lab=mb_c[1:0]}
+C {devices/lab_pin.sym} 820 2340 0 0 {name=l186 lab=pb}
+C {devices/lab_pin.sym} 860 2370 0 0 {name=l187 lab=mb_b[1:0]}
+C {devices/lab_pin.sym} 860 2340 0 0 {name=l188 lab=vdd}
+T {in series with the unit above, same unit as the diode} 800 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2340 0 0 {name=MBD[1:0]
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 1280 2310 0 0 {name=l189 lab=vdd}
+C {devices/lab_pin.sym} 1240 2340 0 0 {name=l190 lab=pb}
+C {devices/lab_pin.sym} 1280 2370 0 0 {name=l191 lab=mb_c[1:0]}
+C {devices/lab_pin.sym} 1280 2340 0 0 {name=l192 lab=vdd}
+T {in series with the unit above, same unit as the diode} 1220 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2340 0 0 {name=MVA
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 1700 2310 0 0 {name=l193 lab=mv_a}
+C {devices/lab_pin.sym} 1660 2340 0 0 {name=l194 lab=vd}
+C {devices/lab_pin.sym} 1700 2370 0 0 {name=l195 lab=nc}
+C {devices/lab_pin.sym} 1700 2340 0 0 {name=l196 lab=vdd}
+T {Vbe share, a stack of 4 MD units, 2.5 uA} 1640 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2340 0 0 {name=MVB
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 2120 2310 0 0 {name=l197 lab=mv_b}
+C {devices/lab_pin.sym} 2080 2340 0 0 {name=l198 lab=vd}
+C {devices/lab_pin.sym} 2120 2370 0 0 {name=l199 lab=mv_a}
+C {devices/lab_pin.sym} 2120 2340 0 0 {name=l200 lab=vdd}
+T {in series with the unit above, same unit as the diode} 2060 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MVC
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=l201 lab=mv_c}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l202 lab=vd}
+C {devices/lab_pin.sym} 20 2630 0 0 {name=l203 lab=mv_b}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=l204 lab=vdd}
+T {in series with the unit above, same unit as the diode} -40 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2600 0 0 {name=MVD
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 440 2570 0 0 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 400 2600 0 0 {name=l206 lab=vd}
+C {devices/lab_pin.sym} 440 2630 0 0 {name=l207 lab=mv_c}
+C {devices/lab_pin.sym} 440 2600 0 0 {name=l208 lab=vdd}
+T {in series with the unit above, same unit as the diode} 380 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2600 0 0 {name=MCD[1:0]
+w=8u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {devices/lab_pin.sym} 860 2570 0 0 {name=l209 lab=nc}
+C {devices/lab_pin.sym} 820 2600 0 0 {name=l210 lab=nc}
+C {devices/lab_pin.sym} 860 2630 0 0 {name=l211 lab=nd}
+C {devices/lab_pin.sym} 860 2600 0 0 {name=l212 lab=vss}
+T {cascode diode at MCAS's density} 800 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2600 0 0 {name=MCAS
+w=8u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {devices/lab_pin.sym} 1280 2570 0 0 {name=l213 lab=ibias_dac}
+C {devices/lab_pin.sym} 1240 2600 0 0 {name=l214 lab=nc}
+C {devices/lab_pin.sym} 1280 2630 0 0 {name=l215 lab=dac_mid}
+C {devices/lab_pin.sym} 1280 2600 0 0 {name=l216 lab=vss}
+T {holds MDAC's Vds at MSUM's, so 1:2 holds at every corner} 1220 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2600 0 0 {name=MDAC
+w=8u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {devices/lab_pin.sym} 1700 2570 0 0 {name=l217 lab=dac_mid}
+C {devices/lab_pin.sym} 1660 2600 0 0 {name=l218 lab=nd}
+C {devices/lab_pin.sym} 1700 2630 0 0 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 1700 2600 0 0 {name=l220 lab=vss}
+T {1:2 against MSUM} 1640 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2860 0 0 {name=MVU
+w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 860 2830 0 0 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 820 2860 0 0 {name=l222 lab=vd}
+C {devices/lab_pin.sym} 860 2890 0 0 {name=l223 lab=nc}
+C {devices/lab_pin.sym} 860 2860 0 0 {name=l224 lab=vdd}
+T {Vbe share, one MD unit plus the stack (12.5 uA), count sets the TC} 800 2910 0 0 0.2 0.2 {}
