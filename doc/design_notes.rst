@@ -646,6 +646,52 @@ DAC span under mismatch
    at slow_cold is 192.6 mV, under the 0.22 V that the plan asks for, and the
    span at fast_cold (546 mV) is over the plan's 450 mV; both are listed.
 
+Span spread from the reference mirrors
+   The DAC span ran from 371.6 mV at slow_cold to 545.9 mV at fast_cold
+   (dac, extracted core), over the plan's 450 mV at tt and fast_cold. 0 V
+   sense sources in a private copy of mt_bias showed that the two shares of
+   ibias_dac, weighted 5 to 11, keep their I R within 1.7% over the
+   corners. The mirrors did the damage: the 0.5/0.5 um share mirrors
+   carried 1.11 to 1.31 times their share of a 5/0.5 um diode unit from
+   slow_cold to fast_cold, and MDAC, whose drain sits 0.15 to 0.48 V above
+   MSUM's, gave 0.52 to 0.555 of the sum. The shares are now stacks of the
+   diodes' own units (two stacks of four from pb, one unit and a stack of
+   four from vd), and a cascode (MCAS, biased by MCD) holds MDAC at MSUM's
+   Vds. A first cut with five stacks on vd loaded the Vbe/R loop and left
+   38.9 degrees at fast_cold (bias_loop), so vd drives five units. The span
+   is now 394.0, 340.9, 359.8 and 433.3 mV at tt, slow_cold, slow_hot and
+   fast_cold (``signoff sim signoff/mirrortrim.toml dac --corner
+   tt,slow_cold,slow_hot,fast_cold --samples 0``), and the smallest of 40
+   samples spans 316.1 mV at slow_cold (``dac --corner slow_cold``). Note
+   that the step beside mid code is 15.0 mV at fast_cold, more than the
+   14.3 mV that a 450 mV span gives on average, because stage 2 compresses
+   the ends of the range. The trim rows are judged at the slow corners,
+   where that step is 12.1 and 12.3 mV. The loop keeps 66.6 and 49.9 degrees
+   at slow_cold and fast_cold (bias_loop), and calibrate finishes at 796.2
+   and 736.1 ns there.
+
+Unit headroom at slow_cold
+   The DAC units keep 221.4 mV at codes 0 and 63 at slow_cold nominally,
+   but only 194.1 mV in the worst of 40 samples (dac, ``--corner
+   slow_cold``, with the mirrors above). The spread (sigma about 12 mV) is
+   there at mid code already. Three attempts, none taken:
+
+   * Half of ibias_1 from the Vbe loop (MP1V), so stage 1's drop grows at
+     cold: 260.7 mV nominally and 236.5 mV in the worst sample, but the
+     smallest span of 40 samples fell to 303.4 mV at slow_cold.
+   * MD1 as four fingers with ibias_1 at 80 uA, since the tail mirror's
+     diode was the smallest device in the trim nodes' common mode: the room
+     spread only fell from 12 to 11 mV, worst 203.0 mV.
+   * Both together: 260.7 mV nominally and 241.8 mV in the worst sample at
+     slow_cold (259.4 mV at slow_hot), but the smallest span was 300.2 mV.
+
+   Each change that lowers the trim nodes at slow_cold lowers stage 2's
+   input and its tail with them, and stage 2 then compresses the span. At
+   1.08 V the room and the span's worst sample trade almost one for one, so
+   dac_unit_headroom stays open. More room at stage 2's input (a level shift
+   or a PMOS second stage) is the next step. The span row holds every
+   sample, so the units that lose room still steer enough current.
+
 Bracketed instance names
    ngspice's alter cannot address XMU5[31], so the drift script writes
    copies of the netlists with plain names.
