@@ -72,15 +72,19 @@ rtl-test: | build
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with every failure on signoff/pending.
 # The crossings run beside the receive chain, whose last runs would otherwise
-# leave cores idle, and each prints its report when it ends.
+# leave cores idle, and each prints its report when it ends. signoff runs
+# without MAKEFLAGS, because the OpenROAD flow is a make run of its own, and it
+# failed when it joined the job server of this make.
+SIGNOFF = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff
+
 signoff: all
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/mt_core.toml
+	$(SIGNOFF) run signoff/mt_core.toml
 	$(MAKE) --no-print-directory --output-sync=target -j2 signoff-crossings signoff-mirrortrim
 
 signoff-crossings signoff-mirrortrim: signoff-%:
-	signoff run signoff/$*.toml
+	$(SIGNOFF) run signoff/$*.toml
 
 # Offset drift from 0 to 85 C of each mismatch group, one kit sigma each, at mid code
 drift: netlists

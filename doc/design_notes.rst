@@ -692,6 +692,15 @@ Unit headroom at slow_cold
    or a PMOS second stage) is the next step. The span row holds every
    sample, so the units that lose room still steer enough current.
 
+Flow bench inside a parallel make
+   Once the crossings ran beside the receive chain under ``make -j2``, the
+   flow bench failed in the clean-clone CI run of commit 43cb71d: the
+   OpenROAD flow's own make inherited MAKEFLAGS, joined the job server and
+   ran its steps out of order ("No rule to make target
+   2_1_floorplan.sdc"). The Makefile now starts every signoff run with
+   MAKEFLAGS, MFLAGS and MAKELEVEL removed, and the flow bench passes under
+   ``make -j2`` (route violations 0, setup 14.38 ns, hold 0.094 ns).
+
 Bracketed instance names
    ngspice's alter cannot address XMU5[31], so the drift script writes
    copies of the netlists with plain names.

@@ -1,6 +1,6 @@
 # Datasheet figures, plots and the demo
 
-.PHONY: demo demo-run plots datasheet-table
+.PHONY: demo demo-run plots datasheet-table run-times
 
 VENV = build/venv
 PLOT_PYTHON = $(VENV)/bin/python3
@@ -22,6 +22,10 @@ datasheet-table:
 		--label "$(SIGNOFF_RUN_LABEL)" \
 		--command "make datasheet-table SIGNOFF_RUN=$(SIGNOFF_RUN) DATASHEET_CONFIGS=$(DATASHEET_CONFIGS)" \
 		--out doc/datasheet_figures.rst
+
+# Minutes of each bench in a whole signoff run, from its run folders
+run-times:
+	python3 tools/run_times.py $(SIGNOFF_RUN)/mirrortrim $(SIGNOFF_RUN)/crossings $(SIGNOFF_RUN)/mt_core
 
 # Plots. The runs behind them go to PLOT_RUNS, one ngspice at a time; the
 # link at slow_hot takes about 15 minutes of one core.
