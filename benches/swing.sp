@@ -7,8 +7,8 @@ mirrortrim swing: slicer-input differential with the carrier off, on and off, mi
 .param pin = {pin_dbm}
 .param carrier_amplitude = {35.6m * pow(10, (pin + 25) / 20)}
 .param t_on = 1n
-.param t_off = 6n
-.param tstop = 9n
+.param t_off = 4.5n
+.param tstop = 7n
 .param max_step = 1p
 
 * supplies through 0.5 ohm, as in the link

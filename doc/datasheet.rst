@@ -367,10 +367,10 @@ in the caption.
    Slicer-input swing (left) and bit errors in 32 PRBS7 bits (right) against
    input power at the default threshold (level 3), from the real-number model
    with its parameters fitted at each corner. The model receives without error
-   from -32 dBm (tt and fast_cold), -31 dBm (slow_cold) and -30 dBm
+   from -33 dBm (tt and fast_cold), -32 dBm (slow_cold) and -30 dBm
    (slow_hot) up to -15 dBm. doc/sensitivity.csv, written by ``make
    sensitivity`` (``python3 -m mtmeas.model_sweep sensitivity``) with the
-   parameters of commit 7737cc5, drawn by tools/plots/sensitivity.py.
+   parameters of commit 66d7932, drawn by tools/plots/sensitivity.py.
 
 .. figure:: calibration.png
 
@@ -378,9 +378,9 @@ in the caption.
    the offset before it, 61 offsets a corner reaching a fifth past each end of
    the DAC's span, from the model. Crosses are searches that end at code 0 or
    63, and the view stops at three times the 12 mV limit (dashed). The worst
-   residual within the span is 9.35 mV, at fast_cold, whose LSB is the
+   residual within the span is 7.28 mV, at fast_cold, whose LSB is the
    largest. doc/calibration.csv, written by ``make calibration`` (``python3 -m
-   mtmeas.model_sweep calibration``) with the parameters of commit 7737cc5,
+   mtmeas.model_sweep calibration``) with the parameters of commit 66d7932,
    drawn by tools/plots/calibration.py.
 
 .. figure:: mt_core.png

@@ -76,8 +76,11 @@ The model bench (bench ``model``, ``python3 -m mtmeas.model``) simulates the
 whole chain with the extracted core, mt_bias and mt_slicer through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and probes its inner nets (bb_p, bb_n,
 the core's trim_p and trim_n, out_p and out_n). Three decks give every
-parameter. The carrier deck and the other two run side by side, so the bench
-never has more than two ngspice processes.
+parameter. The carrier deck runs as two decks that make up one record: the
+-25 dBm burst up to the quiet before the -30 dBm burst, and the -30 and -20 dBm
+steps from an operating point of their own, placed back in the record's time
+where the chain is quiet. Both run beside the static and slicer decks, so the
+bench has at most three ngspice processes.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +155,8 @@ Parameters at each corner
 -------------------------
 
 These come from ``make model-params``, which runs ``signoff sim
-signoff/mirrortrim.toml model --corner CORNER`` at each corner (commit 2af1d35).
+signoff/mirrortrim.toml model --corner CORNER`` at each corner (the parameters
+committed at 66d7932).
 
 .. list-table::
    :header-rows: 1
@@ -166,67 +170,67 @@ signoff/mirrortrim.toml model --corner CORNER`` at each corner (commit 2af1d35).
      - 19.30
      - 15.52
      - 11.34
-     - 19.60
+     - 19.58
    * - Psat (uW)
-     - 12.16
-     - 13.59
+     - 12.17
+     - 13.60
      - 21.13
-     - 9.65
+     - 9.72
    * - bb_n - bb_p at -30 / -25 / -20 dBm (mV)
      - 18.2 / 47.0 / 107.0
      - 14.7 / 38.8 / 90.2
      - 10.9 / 30.8 / 77.3
-     - 18.2 / 45.0 / 97.6
+     - 18.2 / 45.0 / 97.9
    * - tau_rise / tau_fall (ps)
      - 92 / 101
      - 101 / 127
      - 97 / 109
      - 62 / 84
    * - S (mV/ps)
-     - 0.426
+     - 0.425
      - 0.295
-     - 0.351
-     - 0.477
+     - 0.350
+     - 0.476
    * - A1, L1 (mV)
-     - 3.02, 673
-     - 2.75, 489
-     - 2.81, 634
-     - 3.23, 737
+     - 3.03, 686
+     - 2.77, 495
+     - 2.82, 644
+     - 3.25, 761
    * - f1 (MHz)
-     - 1135
-     - 871
-     - 1060
-     - 1282
+     - 1204
+     - 903
+     - 1087
+     - 1378
    * - A2, L2 (mV)
-     - 3.61, 853
-     - 3.36, 621
-     - 3.35, 908
-     - 3.80, 907
+     - 3.62, 852
+     - 3.36, 622
+     - 3.36, 906
+     - 3.80, 899
    * - f2 (MHz)
-     - 2318
-     - 2006
-     - 2084
-     - 2569
+     - 2323
+     - 2009
+     - 2089
+     - 2579
    * - Stage 1, stage 2 fit error (mV rms)
-     - 0.46, 9.8
-     - 0.38, 7.4
-     - 0.10, 5.4
-     - 0.23, 6.9
+     - 0.50, 9.7
+     - 0.41, 7.4
+     - 0.10, 5.5
+     - 0.24, 6.3
    * - Voff (mV)
-     - 0.67
-     - 0.49
+     - 0.65
+     - 0.50
      - 0.45
-     - 0.45
+     - 0.41
    * - Vstep, Vround (mV)
-     - 4.630, -2.317
-     - 4.130, -2.070
-     - 4.114, -2.052
-     - 5.348, -2.688
+     - 3.882, -1.937
+     - 3.719, -1.859
+     - 3.704, -1.846
+     - 4.056, -2.031
    * - Vtrip (mV)
-     - 1.10
-     - 4.78
-     - 6.16
-     - -0.53
+     - 1.03
+     - 5.39
+     - 6.80
+     - -0.54
    * - Tdelay (ps), Q (mV ps2)
      - 257, 2.33e+06
      - 196, 4.83e+06
@@ -249,46 +253,50 @@ Agreement with the transistors
      - slow_hot
      - fast_cold
    * - Transistors' swing at -25 dBm (mV)
-     - 449.9
-     - 314.5
-     - 275.2
-     - 486.1
+     - 451.8
+     - 315.9
+     - 276.6
+     - 488.5
    * - Model's swing at -25 dBm (mV)
-     - 461.0
-     - 323.8
-     - 281.7
-     - 497.5
+     - 463.4
+     - 325.6
+     - 283.3
+     - 500.3
    * - swing_error_pct
-     - 2.47
-     - 2.94
-     - 2.36
-     - 2.35
+     - 2.57
+     - 3.05
+     - 2.44
+     - 2.41
    * - sensitivity_dbm (level 3)
+     - -33
      - -32
-     - -31
      - -30
-     - -32
+     - -33
    * - Envelope-to-slicer bandwidth of the transistors, static deck (MHz)
-     - 762
-     - 602
-     - 684
-     - 872
+     - 787
+     - 612
+     - 695
+     - 908
    * - Code held by mt_cal in the model, level 3
      - 25
      - 26
      - 26
      - 25
    * - CPU seconds of the bench command, ngspice and Verilator included
-     - 137
-     - 163
-     - 172
-     - 171
+     - 168
+     - 184
+     - 210
+     - 182
 
 The model_agreement row holds the model's swing within 10% of the transistors'
 at every corner, and the model_sensitivity row holds the model error-free from
 -25 dBm up to -15 dBm at the default threshold. Both are met at every corner.
-The bench stays under 4 CPU minutes at every corner because the carrier deck,
-which takes about nine tenths of its time, is only 8.6 ns long.
+The bench stays under 4 CPU minutes at every corner because the carrier
+record, which takes about nine tenths of its time, is only 8.6 ns long, and it
+takes under 2 minutes of wall time because the record's two decks run side by
+side. Run as one deck, the record gave the same fits within 0.3% (tt and
+slow_hot, ``signoff sim signoff/mirrortrim.toml model --corner tt,slow_hot``:
+swing_error_pct 2.576 and 2.443 against 2.572 and 2.439).
 
 Sensitivity sweep
 -----------------
@@ -298,7 +306,7 @@ level, rtl/mt_cal.sv calibrates the model, and the model then receives 32
 PRBS7 bits at each level from -35 to -15 dBm. Each cell gives the lowest level
 in dBm from which the model is error-free up to -15 dBm ("none" where it loses
 bits at -15 dBm), then the bits lost at -25 and at -15 dBm. The table is from
-``make sensitivity`` at commit 7737cc5 with the parameters above.
+``make sensitivity`` at commit 66d7932 with the parameters above.
 
 .. list-table::
    :header-rows: 1
@@ -309,10 +317,10 @@ bits at -15 dBm), then the bits lost at -25 and at -15 dBm. The table is from
      - slow_hot
      - fast_cold
    * - 0 LSB (0)
-     - none; 1 / 5
+     - none; 5 / 5
      - none; 19 / 19
      - none; 19 / 19
-     - none; 0 / 1
+     - none; 0 / 5
    * - 2 LSB (1)
      - -35; 0 / 0
      - none; 0 / 5
@@ -322,12 +330,12 @@ bits at -15 dBm), then the bits lost at -25 and at -15 dBm. The table is from
      - -34; 0 / 0
      - -33; 0 / 0
      - -32; 0 / 0
-     - -33; 0 / 0
+     - -35; 0 / 0
    * - 6 LSB (3, default)
+     - -33; 0 / 0
      - -32; 0 / 0
-     - -31; 0 / 0
      - -30; 0 / 0
-     - -32; 0 / 0
+     - -33; 0 / 0
 
 Level 2 is the lowest threshold at which the model is error-free at both
 -25 and -15 dBm at every corner. At level 1 the model loses the lone zero after
@@ -335,7 +343,7 @@ a run of ones at -15 dBm at the slow corners (5 bits at slow_cold, 1 at
 slow_hot), and at level 0 the decision sits on the no-carrier level, so the
 zeros are decided by the calibration residual alone and bits are lost at most
 levels. At level 3, the default, the model is error-free from -30 dBm up at
-slow_hot and from -32 dBm up at tt and fast_cold. The default threshold is set
+slow_hot, from -32 dBm up at slow_cold and from -33 dBm up at tt and fast_cold. The default threshold is set
 on the transistors, which need more than the model at -15 dBm (next section),
 so it stays at level 3.
 
@@ -347,7 +355,7 @@ calibrated by rtl/mt_cal.sv at level 0 with extra_offset_mv swept in 61 steps
 over the DAC's reach at the slicer input and a fifth beyond it at each end. The
 residual is the decision offset at the held code (vin_mv less Vtrip), and a
 search that ends at code 0 or 63 is out of range. The table is from
-``make calibration`` at commit 7737cc5.
+``make calibration`` at commit 66d7932.
 
 .. list-table::
    :header-rows: 1
@@ -358,35 +366,35 @@ search that ends at code 0 or 63 is out of range. The table is from
      - Worst residual in range (mV)
      - Out of range
    * - tt
-     - -452 to 448
+     - -392 to 388
      - 2 to 62
-     - -7.90
+     - -6.72
      - 12 of 61
    * - slow_cold
-     - -363 to 376
+     - -336 to 347
      - 1 to 62
-     - 6.62
+     - 6.00
      - 11 of 61
    * - slow_hot
-     - -389 to 402
+     - -356 to 368
      - 1 to 62
-     - 6.58
+     - 6.03
      - 11 of 61
    * - fast_cold
-     - -530 to 528
-     - 2 to 61
-     - 9.35
+     - -427 to 424
+     - 1 to 61
+     - 7.28
      - 12 of 61
 
 Inside the range the residual stays within half an LSB at the slicer input at
-every corner (about 8.3 mV at tt, where a step of 4.63 mV at stage 1's output
+every corner (about 7.0 mV at tt, where a step of 3.88 mV at stage 1's output
 meets stage 2's gain of 3.6), so the search and the rounding unit hold their
 residual in the model. The range follows the DAC span that the dac bench
-measures on transistors (459.5, 371.6, 395.0 and 545.9 mV on the smaller side
-at tt, slow_cold, slow_hot and fast_cold, CI run of commit 5ce42db) within the
-sweep's step of 15 to 22 mV. The largest residual, 9.35 mV at fast_cold,
-comes from that corner's larger step (5.35 mV at stage 1's output, half an LSB
-of about 10 mV at the slicer input).
+measures on transistors (XXSPAN mV on the smaller side
+at tt, slow_cold, slow_hot and fast_cold, XXRUN) within the
+sweep's step of 14 to 18 mV. The largest residual, 7.28 mV at fast_cold,
+comes from that corner's larger step (4.06 mV at stage 1's output, half an LSB
+of about 7.7 mV at the slicer input).
 
 Where the model and the transistors disagree
 --------------------------------------------
@@ -423,7 +431,7 @@ are from the sweep above.
      - 0 / 1
    * - -25 dBm, level 0, tt
      - 19
-     - 1
+     - 5
 
 Both agree at the specification's -25 dBm. At -15 dBm the model is about one
 threshold level too hopeful. The transistors' chain is late on the falling
@@ -437,16 +445,17 @@ delay is counted on both edges alike). We put most of the gap down to stage
 transistors falls from 79.9 to 49.9 mV in 100 ps once bb has settled, a time
 constant of about 210 ps, while the model's stage 1 recovers with the 140 ps of
 its .ac pole. The detector's own fall is in the model through its slew S. In a
-trial outside the bench, with f1 set at each corner to that recovery rate (749,
-582, 691 and 846 MHz) and every other parameter as above, the model loses 5
+trial outside the bench, on the parameters of commit 2af1d35 (before the DAC
+reference's mirrors changed) with f1 set at each corner to that recovery rate
+(749, 582, 691 and 846 MHz), the model loses 5
 bits at -15 dBm at level 2 and slow_cold and 5 at level 1 and slow_hot, as the
 transistors do, but still none at level 3 and slow_cold or at level 1 and tt.
 The bench keeps the .ac pole, which sets the chain's small-signal bandwidth.
 
 At slow_hot and level 3, -30 dBm is the lowest level at which the model is
 still error-free, and the transistors are error-free there too. The ones
-then sit about 20 mV above the decision level at the slicer input (101 mV of
-swing against 6 LSB), so the slicer answers late and a few millivolts decide
+then sit about 27 mV above the decision level at the slicer input (102 mV of
+swing against 6 LSB of 12.4 mV), so the slicer answers late and a few millivolts decide
 the bit. The model has no noise and no mismatch, its detector fit is within 4%
 of the three fitted levels, and its residual comes from its own search, so it
 cannot place that edge closer than about 1 dB. At

@@ -19,11 +19,17 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CARRIER_PERIOD = 1 / 60e9
 
-# Carrier deck timing, in ns: the -25 dBm burst keeps the swing testbench's 2 ns of
+# Carrier record timing, in ns: the -25 dBm burst keeps the swing testbench's 2 ns of
 # settling after each edge with windows of 0.5 ns (30 carrier periods), then -30 dBm
 # and -20 dBm follow without a gap, and the -20 dBm burst ends for the detector's slew.
 ON_NS, OFF_NS, WEAK_NS, STRONG_NS, END_NS, STOP_NS = 1.0, 3.5, 6.0, 7.0, 8.0, 8.6
 EDGE_NS = 0.08
+# Two decks run side by side and make up the record: the -25 dBm burst up to the
+# quiet just before the -30 dBm burst, and the two steps from an operating point
+# of their own, started as far ahead of the -30 dBm burst as the first deck is
+# ahead of its burst. The chain is quiet where the records join.
+JOIN_NS = WEAK_NS - EDGE_NS
+STEPS_SHIFT_NS = WEAK_NS - ON_NS
 MAX_CARRIER_STEP = 1.02e-12
 LEVEL_WINDOW_NS = 0.5
 STEPS_DB = {"weak": -5.0, "nominal": 0.0, "strong": 5.0}
@@ -62,7 +68,7 @@ let stage1 = v(xdut.xcore.trim_p) - v(xdut.xcore.trim_n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata carrier.txt differential baseband stage1 v(envelope)
+wrdata {table} differential baseband stage1 v(envelope)
 .endc
 .end
 """
@@ -203,14 +209,43 @@ wrdata slicer_steps.txt input v(data)
 """
 
 
-def envelope_pwl():
+def envelope_points():
     ramp = EDGE_NS / 2
     weak = 10 ** (STEPS_DB["weak"] / 20)
     strong = 10 ** (STEPS_DB["strong"] / 20)
-    points = [(0, 0), (ON_NS - ramp, 0), (ON_NS + ramp, 1), (OFF_NS - ramp, 1), (OFF_NS + ramp, 0),
-              (WEAK_NS - ramp, 0), (WEAK_NS + ramp, weak), (STRONG_NS - ramp, weak), (STRONG_NS + ramp, strong),
-              (END_NS - ramp, strong), (END_NS + ramp, 0), (STOP_NS, 0)]
+    return [(0, 0), (ON_NS - ramp, 0), (ON_NS + ramp, 1), (OFF_NS - ramp, 1), (OFF_NS + ramp, 0),
+            (WEAK_NS - ramp, 0), (WEAK_NS + ramp, weak), (STRONG_NS - ramp, weak), (STRONG_NS + ramp, strong),
+            (END_NS - ramp, strong), (END_NS + ramp, 0), (STOP_NS, 0)]
+
+
+def pwl(points):
     return " ".join(f"{t:g}n {v:.5g}" for t, v in points)
+
+
+def split_envelope():
+    """(points, stop) of the burst deck and of the steps deck, each in its own time."""
+    points = envelope_points()
+    burst = [point for point in points if point[0] < JOIN_NS] + [(JOIN_NS, 0)]
+    steps = [(0, 0)] + [(t - STEPS_SHIFT_NS, v) for t, v in points if t > JOIN_NS]
+    return (burst, JOIN_NS), (steps, STOP_NS - STEPS_SHIFT_NS)
+
+
+def joined(burst, steps):
+    """One carrier record from the two decks' tables, the steps moved to their place."""
+    shift = STEPS_SHIFT_NS * 1e-9
+    for table in (burst, steps):
+        column(table, "time")
+    keep = [index for index, t in enumerate(burst["time"]) if t <= JOIN_NS * 1e-9]
+    later = [index for index, t in enumerate(steps["time"]) if t + shift > JOIN_NS * 1e-9]
+    if not keep or not later:
+        raise MeasurementError("the burst and steps records do not reach the join")
+    record = {}
+    for name in burst:
+        if name not in steps:
+            raise MeasurementError(f"the steps record has no column {name}")
+        moved = [steps[name][index] + (shift if name == "time" else 0) for index in later]
+        record[name] = [burst[name][index] for index in keep] + moved
+    return record
 
 
 def slicer_steps():
@@ -259,13 +294,17 @@ def code_steps(vdd):
 def decks(settings):
     common = {"header": settings["header"], "netlist": settings["netlist"], "cells": STANDARD_CELLS, "root": ROOT}
     amplitude = 35.6e-3 * 10 ** ((settings["pin_dbm"] + 25) / 20)
-    carrier = CARRIER_DECK.format(amplitude=f"{amplitude:.6g}", envelope=envelope_pwl(), stop=STOP_NS, **common)
+    (burst, burst_stop), (steps, steps_stop) = split_envelope()
+    carrier = CARRIER_DECK.format(amplitude=f"{amplitude:.6g}", envelope=pwl(burst), stop=burst_stop,
+                                  table="carrier.txt", **common)
+    carrier_steps = CARRIER_DECK.format(amplitude=f"{amplitude:.6g}", envelope=pwl(steps), stop=steps_stop,
+                                        table="carrier_steps.txt", **common)
     static = STATIC_DECK.format(code_drivers=code_drivers(settings["vdd"]), code_steps=code_steps(settings["vdd"]),
                                 **common)
     steps, events, stop = slicer_steps()
     slicer = SLICER_DECK.format(steps=steps, stop=stop, half=settings["vdd"] / 2, far=FAR_MV / 1e3,
                                 sweep_low=FAR_MV / 1e3 - 0.04, sweep_high=FAR_MV / 1e3 + 0.04, **common)
-    return {"carrier": carrier, "static": static, "slicer": slicer}, events
+    return {"carrier": carrier, "carrier_steps": carrier_steps, "static": static, "slicer": slicer}, events
 
 
 def printed(log_text, name):
@@ -438,19 +477,21 @@ def settings_from_environment():
 
 
 def block_runs(settings):
-    """Run the three decks, the carrier deck beside the other two, and fit them."""
+    """Run the four decks, the two carrier decks beside the other two, and fit them."""
     folder = settings["folder"]
     texts, events = decks(settings)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        carrier_job = pool.submit(ngspice.run, folder, "carrier", texts["carrier"])
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        carrier_jobs = [pool.submit(ngspice.run, folder, name, texts[name]) for name in ("carrier", "carrier_steps")]
 
         def static_then_slicer():
             return ngspice.run(folder, "static", texts["static"]), ngspice.run(folder, "slicer", texts["slicer"])
 
         other_job = pool.submit(static_then_slicer)
         static_log, _ = other_job.result()
-        carrier_job.result()
-    carrier = carrier_fits(read_table(folder / "carrier.txt"), settings["pin_dbm"])
+        for job in carrier_jobs:
+            job.result()
+    record = joined(read_table(folder / "carrier.txt"), read_table(folder / "carrier_steps.txt"))
+    carrier = carrier_fits(record, settings["pin_dbm"])
     top_envelope_mv = fit.detector_mv(fit.dbm_to_mw(TOP_DBM), carrier["k2"], carrier["psat"])
     static = static_fits(folder, static_log, settings["vdd"], top_envelope_mv)
     slicer = slicer_fits(folder, events, settings["vdd"])

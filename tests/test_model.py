@@ -69,6 +69,51 @@ class CarrierRun(unittest.TestCase):
             model.carrier_fits({name: [values[i] for i in keep] for name, values in table.items()}, -25.0)
 
 
+class JoinedRecord(unittest.TestCase):
+    """The burst and steps decks make up one record in the original timeline."""
+
+    def split(self, table):
+        join, shift = model.JOIN_NS * 1e-9, model.STEPS_SHIFT_NS * 1e-9
+        burst = [index for index, t in enumerate(table["time"]) if t <= join]
+        steps = [index for index, t in enumerate(table["time"]) if t >= join - 0.5e-9]
+        burst_table = {name: [values[i] for i in burst] for name, values in table.items()}
+        steps_table = {name: [values[i] for i in steps] for name, values in table.items()}
+        steps_table["time"] = [t - shift for t in steps_table["time"]]
+        return burst_table, steps_table
+
+    def test_split_record_comes_back_whole(self):
+        whole = CarrierRun().table()
+        record = model.joined(*self.split(whole))
+        self.assertEqual(len(record["time"]), len(whole["time"]))
+        for name in whole:
+            for got, want in zip(record[name], whole[name]):
+                self.assertAlmostEqual(got, want, places=15)
+        result = model.carrier_fits(record, -25.0)
+        self.assertAlmostEqual(result["k2"] / CarrierRun.K2, 1.0, places=2)
+        self.assertAlmostEqual(result["slew_mv_ps"], 0.45, delta=0.01)
+
+    def test_steps_deck_leads_in_as_the_burst_deck(self):
+        (burst, burst_stop), (steps, steps_stop) = model.split_envelope()
+        self.assertEqual(burst[-1], (model.JOIN_NS, 0))
+        self.assertAlmostEqual(burst_stop, 5.92)
+        self.assertAlmostEqual(steps_stop, 3.6)
+        first_rise = next(t for t, v in steps if v > 0)
+        self.assertAlmostEqual(first_rise, model.ON_NS + model.EDGE_NS / 2)
+        self.assertEqual(max(v for _, v in steps), max(v for _, v in model.envelope_points()))
+
+    def test_steps_left_in_their_own_time_fail(self):
+        burst, steps = self.split(CarrierRun().table())
+        steps["time"] = [t + model.STEPS_SHIFT_NS * 1e-9 for t in steps["time"]]
+        with self.assertRaises(MeasurementError):
+            model.carrier_fits(model.joined(burst, steps), -25.0)
+
+    def test_missing_column_fails(self):
+        burst, steps = self.split(CarrierRun().table())
+        del steps["baseband"]
+        with self.assertRaises(MeasurementError):
+            model.joined(burst, steps)
+
+
 class StaticRun(unittest.TestCase):
     """DC sweeps, an .ac and the code points of a chain with known stages."""
 
