@@ -151,7 +151,7 @@ The power-up sequence is:
    100000 (mid code) and the rounding unit is on.
 2. rst_n is released. The reset synchroniser takes 2 cycles (40 ns).
 3. mt_cal waits for bias_ok, which passes two more flops. At the locked
-   corners bias_ok comes 98 to 151 ns after reset release on a 10 ns ramp
+   corners bias_ok comes 101 to 157 ns after reset release on a 10 ns ramp
    (the project's limit is 200 ns, 10 cycles).
 4. The chain settles at mid code for 4 cycles (80 ns).
 5. The search decides one bit every 4 cycles, most significant first, six
@@ -186,7 +186,7 @@ The power-up sequence is:
      - 820 ns
 
 The specification's limit is done within 1000 ns of reset release, bias
-start-up included. The calibrate bench gives 736 to 776 ns at the locked
+start-up included. The calibrate bench gives 736 to 796 ns at the locked
 corners and 716 to 776 ns at the crossings. Note that on a slow supply ramp
 (10 us) bias_ok rises while the bias outputs are still 9 to 24% below their
 final values (bias_ok_settled, open), so a chip should release rst_n only
@@ -221,20 +221,21 @@ an idle input reads as 0. The step is set by the level[1:0] strap:
        only.
    * - 01
      - 2 LSB
-     - 27 mV
+     - 24 mV
      - error-free at -25 dBm (tt), 5 bit errors at -15 dBm
    * - 10
      - 4 LSB
-     - 54 mV
+     - 49 mV
      - error-free at -25 and -15 dBm
    * - 11
      - 6 LSB
-     - 81 mV
+     - 73 mV
      - error-free at -25 and -15 dBm; the default strap
 
 The default strap is level 3 (6 LSB), which every link and calibrate bench
 uses. The error counts come from the design notes, section "Threshold settings
-at -15 dBm". A search that ends at code 0 or 63 means that the offset lies
+at -15 dBm", and were run before the DAC reference's mirrors changed, when
+the LSB at the slow corners was 13.5 mV. A search that ends at code 0 or 63 means that the offset lies
 outside the DAC's span, and mt_cal does not flag it. With the default strap
 such a search leaves a held code of 0 or 57 on code[5:0], which a production
 test can read once done is high.
@@ -243,7 +244,7 @@ Expected ranges
 ---------------
 
 These ranges span the four locked corners. Unless a line says otherwise they
-come from the CI run of commit 5ce42db (``signoff run`` on every
+come from the CI run of commit cc5c2d0 (``signoff run`` on every
 configuration), with the drawn core simulated from its extraction and mt_bias,
 mt_slicer and the input network as schematics.
 
@@ -255,40 +256,39 @@ mt_slicer and the input network as schematics.
      - Worst corner
      - Bench
    * - Slicer-input swing at -25 dBm
-     - 275 to 486 mV
+     - 277 to 489 mV
      - slow_hot
      - swing
    * - Bandwidth, detector envelope to slicer input
-     - 603 to 873 MHz (602 to 872 MHz in the bandwidth run of the figure
-       below, before the MOS dummies became poly)
+     - 613 to 909 MHz
      - slow_cold
      - bandwidth
    * - Slicer-input noise, 1 to 622 MHz, estimated from .noise
-     - 1.40 to 1.65 mV rms
+     - 1.41 to 1.66 mV rms
      - slow_hot
      - noise
    * - Supply power while receiving (tt, 1.2 V, 27 C)
-     - 2.16 mW
+     - 2.11 mW
      -
      - link
    * - DAC span at the slicer input, smaller side
-     - 372 to 546 mV
+     - 341 to 433 mV
      - slow_cold
      - dac
    * - DAC LSB near mid code
-     - 13.5 mV (slow corners) to 19.9 mV (fast_cold)
+     - 12.1 mV (slow corners) to 15.0 mV (fast_cold)
      - fast_cold
      - dac
    * - Offset before trim, 40 samples
-     - -77 to 120 mV
+     - -77 to 117 mV
      - slow_hot
      - trim
    * - Residual offset after trim, 40 samples
-     - at most 7.57 mV
-     - slow_hot
+     - at most 9.72 mV
+     - slow_cold
      - trim
    * - done after reset release
-     - 736 to 776 ns
+     - 736 to 796 ns
      - slow_cold
      - calibrate
    * - Eye opening at the slicer input, -25 dBm (tt and slow_hot only)
@@ -297,7 +297,7 @@ mt_slicer and the input network as schematics.
      - link (slow_hot in the figure below, tt from ``make demo``)
    * - Lowest error-free input power, model, level 3 (error-free from there
        to -15 dBm)
-     - -32 to -30 dBm
+     - -33 to -30 dBm
      - slow_hot
      - model sweep (sensitivity figure below)
    * - Detector envelope at -25 dBm, 50 uA a junction (tt and slow_hot
@@ -306,10 +306,13 @@ mt_slicer and the input network as schematics.
      - slow_hot
      - detector_bias (figure below)
 
-The DAC's span runs over the design's 450 mV window (an LSB of at most
-14.3 mV) at tt and fast_cold, where the LSB is 16.2 and 19.9 mV. A trim made
-at one end of 0 to 85 C holds 12 mV at the other end in only 26 (slow_cold)
-and 30 (slow_hot) of 40 samples. Both stand on the project's pending list with
+The DAC's span stays within the design's 300 to 450 mV window at every
+corner. Its step beside mid code is 15.0 mV at fast_cold, a little more than
+the 14.3 mV that a 450 mV span gives on average, because stage 2 compresses
+the ends of the range. A trim made at one end of 0 to 85 C holds 12 mV at the
+other end in only 30 (slow_cold) and 27 (slow_hot) of 40 samples, and the DAC
+units keep less than the 0.22 V that the design asks for in the worst
+mismatch samples at slow_cold. Both stand on the project's pending list with
 the reasons.
 
 Figures of every row
@@ -322,7 +325,7 @@ whole circuit with the drawn core from its extraction. They are generated by
 ``make datasheet-table SIGNOFF_RUN=build/signoff`` from the report.json and
 spec/values.csv of each configuration's signoff run, and their first line
 names that run. The tables in this revision come from the CI run of
-commit 5ce42db.
+commit cc5c2d0.
 
 .. include:: datasheet_figures.rst
 

@@ -538,6 +538,12 @@ Lost zero at -15 dBm
    and fast_cold but loses 1 bit at slow_cold (link in the CI run of commit
    4d5adc2), so it is listed; driving the DAC switches in saturation, so that
    the unit nodes' wiring stops loading the trim nodes, is the next step.
+   With the DAC reference's mirrors (Span spread from the reference mirrors,
+   below) the DAC carries less current, and the bandwidth at slow_cold rose
+   to 613.2 MHz, but the link still loses 1 bit there (link in the CI run of
+   commit cc5c2d0). The DAC's switches must stay in triode, because unit and
+   switch share only 0.22 V at slow_cold, so a redraw of the fast nets and
+   the DAC's unit nets is the next step.
 
 bias_ok stuck low at fast transistors with high resistors
    At ff, 1.32 V and 0 C with wcs passives, ok_x settled at 0.64 V and the
@@ -737,3 +743,31 @@ CI time
    10.5 minutes, so the last 10 minutes run on four cores or fewer. The
    planted faults take 5.7 minutes more, most of it the swing fault's four
    runs. Starting the -15 dBm links first is the next step.
+
+   A fourth attempt took the run from 46.6 to 40.8 minutes. signoff starts
+   runs in the order of the rows and of each row's corners, the locked rows
+   first, so strong_signal moved into signoff/benches/link.toml, which is
+   included ahead of the other benches' rows, with fast_cold listed first.
+   The crossings run beside the receive chain (``make -j2``). The trim's
+   sweeps cover ±16 uA at the held code and ±40 uA at mid code on the same
+   grid, and gave the same codes and residuals in the samples compared
+   (``trim --corner slow_cold --samples 2``). The swing bench keeps 1.5 ns of
+   carrier-on window after its 2 ns of settling and gave the same swing
+   within 0.02 mV at every corner. The calibrate bench runs at reltol 1e-3
+   with a third fewer iterations and the same done and bias_ok times within
+   0.05 ns. The model's carrier record comes from two decks side by side
+   (the chain model results give the comparison). A fault reruns its row two
+   corners at a time, so the planted faults now take 3.1 minutes instead of
+   4.3. In the clean-clone CI run of commit cc5c2d0 (``.ci/run``, empty
+   HOME, eight cores) the whole run took 40.8 minutes and 295 CPU minutes,
+   and the spec check of the receive chain 37.1 minutes. The locked rows
+   still start all 80 trim samples before the -30 dBm links, so the nine
+   links at -30 and -15 dBm and at 1.244 Gb/s started about 24 minutes in,
+   and the fast_cold one at -15 dBm (10.8 minutes) ends the spec check. Two
+   trials did not help and were not kept: a trim that starts from its
+   operating point at full supply held the same codes but its calibration
+   took longer, because the operating point needs gmin stepping and the
+   search itself takes 680 ns, and a sinusoidal bench clock took 15% fewer
+   time points but the same CPU time in the calibrate bench. ci_time stays
+   open. A cheaper trim calibration, whose 80 runs take a third of the CPU
+   time, is the next step.

@@ -142,9 +142,9 @@ model's swing comes from a burst at pin_dbm with the code held at mid code and
 the rounding unit off, and the transistors' swing from the -25 dBm burst of the
 carrier deck. Both are measured by the swing testbench's own measurement
 (mtmeas.swing), which skips 2 ns after each edge. The carrier deck keeps its
-windows to 0.5 ns to stay short, and its swing is within 0.2 mV of the swing
-testbench's at every corner (449.9 against 449.8 mV at tt, swing in the CI run
-of commit 5ce42db).
+windows to 0.5 ns to stay short, and its swing is within 0.1 mV of the swing
+testbench's at every corner (451.8 against 451.9 mV at tt, swing in the CI run
+of commit cc5c2d0).
 For model.sensitivity_dbm, rtl/mt_cal.sv first calibrates the model at the
 link testbench's level_strap (level 3), and the model then receives the first
 32 bits of PRBS7 at 622 Mb/s at each level from -35 to -15 dBm. Bits are
@@ -390,8 +390,8 @@ Inside the range the residual stays within half an LSB at the slicer input at
 every corner (about 7.0 mV at tt, where a step of 3.88 mV at stage 1's output
 meets stage 2's gain of 3.6), so the search and the rounding unit hold their
 residual in the model. The range follows the DAC span that the dac bench
-measures on transistors (XXSPAN mV on the smaller side
-at tt, slow_cold, slow_hot and fast_cold, XXRUN) within the
+measures on transistors (394.0, 340.9, 359.8 and 433.3 mV on the smaller side
+at tt, slow_cold, slow_hot and fast_cold, CI run of commit cc5c2d0) within the
 sweep's step of 14 to 18 mV. The largest residual, 7.28 mV at fast_cold,
 comes from that corner's larger step (4.06 mV at stage 1's output, half an LSB
 of about 7.7 mV at the slicer input).
@@ -401,11 +401,10 @@ Where the model and the transistors disagree
 
 On transistors the link testbench (extracted core, level 3) is error-free at
 -25 dBm at every corner, loses 1 bit at -15 dBm at slow_cold (strong_signal
-row, ``link --corner slow_cold --at pin_dbm=-15 --at rate_mbps=622`` on the
-core with poly dummies) and is error-free at -30 dBm at slow_hot (weak_signal,
-a stretch row, ``link --corner slow_hot --at pin_dbm=-30 --at
-rate_mbps=622`` on the same core). The design notes add the other threshold
-levels at -15 dBm. The model's figures
+row) and is error-free at -30 dBm at slow_hot (weak_signal, a stretch row),
+all in the CI run of commit cc5c2d0. The design notes add the other threshold
+levels at -15 dBm, which were run on the core before the DAC reference's
+mirrors changed. The model's figures
 are from the sweep above.
 
 .. list-table::
