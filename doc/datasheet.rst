@@ -292,7 +292,8 @@ mt_slicer and the input network as schematics.
      - slow_cold
      - calibrate
    * - Eye opening at the slicer input, -25 dBm (tt and slow_hot only)
-     - 268 mV (slow_hot) to 449 mV (tt)
+     - 267 mV (slow_hot) to 449 mV (tt, before the DAC reference's mirrors
+       changed)
      - slow_hot
      - link (slow_hot in the figure below, tt from ``make demo``)
    * - Lowest error-free input power, model, level 3 (error-free from there
@@ -340,7 +341,7 @@ in the caption.
 
    Eye at the slicer input (in_p - in_n) at slow_hot, -25 dBm, 622 Mb/s, over
    the 30 inner bits of the PRBS7 pattern after calibration, ones in blue and
-   zeros in red, centred on the mean crossing. The opening is 268 mV at the
+   zeros in red, centred on the mean crossing. The opening is 267 mV at the
    centre, and the run received all 32 bits without error. Link bench,
    extracted core,
    ``signoff sim signoff/mirrortrim.toml link --corner slow_hot --at
