@@ -755,8 +755,9 @@ CI time
    carrier-on window after its 2 ns of settling and gave the same swing
    within 0.02 mV at every corner. The calibrate bench runs at reltol 1e-3
    with a third fewer iterations and the same done and bias_ok times within
-   0.05 ns. The model's carrier record comes from two decks side by side
-   (the chain model results give the comparison). A fault reruns its row two
+   0.05 ns at the locked corners and the five crossings. The model's carrier
+   record comes from two decks side by side (the chain model results give
+   the comparison). A fault reruns its row two
    corners at a time, so the planted faults now take 3.1 minutes instead of
    4.3. In the clean-clone CI run of commit cc5c2d0 (``.ci/run``, empty
    HOME, eight cores) the whole run took 40.8 minutes and 295 CPU minutes,

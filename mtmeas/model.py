@@ -232,11 +232,9 @@ def split_envelope():
 
 def joined(burst, steps):
     """One carrier record from the two decks' tables, the steps moved to their place."""
-    shift = STEPS_SHIFT_NS * 1e-9
-    for table in (burst, steps):
-        column(table, "time")
-    keep = [index for index, t in enumerate(burst["time"]) if t <= JOIN_NS * 1e-9]
-    later = [index for index, t in enumerate(steps["time"]) if t + shift > JOIN_NS * 1e-9]
+    shift, join = STEPS_SHIFT_NS * 1e-9, JOIN_NS * 1e-9
+    keep = [index for index, t in enumerate(column(burst, "time")) if t <= join]
+    later = [index for index, t in enumerate(column(steps, "time")) if t + shift > join]
     if not keep or not later:
         raise MeasurementError("the burst and steps records do not reach the join")
     record = {}
@@ -294,11 +292,9 @@ def code_steps(vdd):
 def decks(settings):
     common = {"header": settings["header"], "netlist": settings["netlist"], "cells": STANDARD_CELLS, "root": ROOT}
     amplitude = 35.6e-3 * 10 ** ((settings["pin_dbm"] + 25) / 20)
-    (burst, burst_stop), (steps, steps_stop) = split_envelope()
-    carrier = CARRIER_DECK.format(amplitude=f"{amplitude:.6g}", envelope=pwl(burst), stop=burst_stop,
-                                  table="carrier.txt", **common)
-    carrier_steps = CARRIER_DECK.format(amplitude=f"{amplitude:.6g}", envelope=pwl(steps), stop=steps_stop,
-                                        table="carrier_steps.txt", **common)
+    carrier, carrier_steps = (CARRIER_DECK.format(amplitude=f"{amplitude:.6g}", envelope=pwl(points), stop=stop,
+                                                  table=table, **common)
+                              for (points, stop), table in zip(split_envelope(), ("carrier.txt", "carrier_steps.txt")))
     static = STATIC_DECK.format(code_drivers=code_drivers(settings["vdd"]), code_steps=code_steps(settings["vdd"]),
                                 **common)
     steps, events, stop = slicer_steps()
