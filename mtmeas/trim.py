@@ -1,7 +1,7 @@
 """One mismatch sample of the trim: calibration at level 0, then decision offsets.
 
 The calibration runs the real logic in d_cosim with the carrier off. In the same
-ngspice session, which keeps the sample's mismatch, kit muxes then hand the code
+ngspice session, which keeps the sample's mismatch, bench selectors then hand the code
 inputs to bench sources, and .dc sweeps of a current between stage 1's load nodes
 find the slicer's trip point at the held code and at mid code. When the sample
 sits at one end of the temperature range, the held code is also swept at the
@@ -48,10 +48,19 @@ wrdata {name}.txt differential v(data)
 """
 
 
+def selector(line, held_source, vdd):
+    """A bench source that drives one of the DAC's code lines.
+
+    It copies the logic's driver while select is low and the held source once
+    select is high; select only moves between analyses, never inside one.
+    """
+    return f"b{line} {line} 0 v = v(select) > {vdd / 2} ? v({held_source}) : v({line}_logic)"
+
+
 def deck(vdd, tstop_ns=1300):
     code_sources = "\n".join(f"vheld{bit} held{bit}_source 0 0" for bit in range(6))
-    muxes = "\n".join(f"xmux{bit} code{bit} code{bit}_logic held{bit}_buffered select vdd_logic 0 sg13g2_mux2_1\n"
-                      f"xheld{bit} held{bit}_buffered held{bit}_source vdd_logic 0 sg13g2_buf_1" for bit in range(6))
+    selectors = "\n".join([selector(f"code{bit}", f"held{bit}_source", vdd) for bit in range(6)]
+                          + [selector("round", "heldround_source", vdd)])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f"""mirrortrim trim: calibration at level 0, then trip-point sweeps
 .include {header}
@@ -67,14 +76,14 @@ def deck(vdd, tstop_ns=1300):
 vsample sample_source 0 0
 rsource rf_in 0 50
 
-* The code reaches the DAC through kit muxes: from the logic while it calibrates,
-* from bench sources during the sweeps, when d_cosim is back in reset.
+* The code reaches the DAC through bench selectors: from the logic's drivers
+* while it calibrates, from bench sources during the sweeps, when d_cosim is
+* back in reset. They are bench parts, not the product's, so they are ideal
+* sources that copy one input or the other and cost no device evaluations.
 vselect select 0 0
 {code_sources}
 vheldround heldround_source 0 0
-{muxes}
-xmuxround round round_logic heldround_buffered select vdd_logic 0 sg13g2_mux2_1
-xheldround heldround_buffered heldround_source vdd_logic 0 sg13g2_buf_1
+{selectors}
 
 * Trip current between stage 1's load nodes; positive raises out_p - out_n
 itrip xdut.xcore.trim_n xdut.xcore.trim_p dc 0
