@@ -24,7 +24,7 @@ bemf emf 0 v = {carrier_amplitude} * v(envelope) * (1 - min(max(v(mute) / {vdd},
 rsource emf rf_in 50
 
 xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
-xlogic clk_source rstn_source level1_source level0_source sample_source
+xlogic rstn_source level1_source level0_source sample_source
 + bias_ok data code5 code4 code3 code2 code1 code0 round mute done vdd_logic 0 mt_logic_harness
 
 * IP supply power while data is received

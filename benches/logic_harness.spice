@@ -1,10 +1,9 @@
-* mt_logic_harness: mt_cal in d_cosim, with its ports driven and loaded through kit cells
+* mt_logic_harness: mt_cal in d_cosim, its pins driven and loaded through kit cells and its clock digital
 
-.subckt mt_logic_harness clk_source rstn_source level1_source level0_source sample_source
+.subckt mt_logic_harness rstn_source level1_source level0_source sample_source
 + bias_ok data code5 code4 code3 code2 code1 code0 round mute done vdd vss
 
 * input buffers
-xclk_buffer clk clk_source vdd vss sg13g2_buf_1
 xrstn_buffer rstn rstn_source vdd vss sg13g2_buf_1
 xlevel1_buffer level1 level1_source vdd vss sg13g2_buf_1
 xlevel0_buffer level0 level0_source vdd vss sg13g2_buf_1
@@ -15,9 +14,18 @@ xdata_buffer slicer_logic data vdd vss sg13g2_buf_1
 xsample_buffer sample sample_source vdd vss sg13g2_buf_1
 xdata_flop data_q data_qn sample data vdd vdd vss sg13g2_dfrbp_1
 
+* The 50 MHz clock, a digital source straight into the logic. It comes from
+* outside the IP and only the logic takes it, so a kit buffer on it adds nothing,
+* while its analog edges cut every time step of the chain around them. The first
+* rising edge is at 5.05 ns: phase 89.1 degrees is 180 - 360 * 5.05 / 20.
+vclock_control clock_control vss 0
+aclock clock_control clk_d clock_50mhz
+.model clock_50mhz d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5
++ init_phase=89.1 rise_delay=1p fall_delay=1p
+
 * calibration logic
-ato_logic [clk rstn bias_ok_logic slicer_logic level1 level0]
-+ [clk_d rstn_d bias_ok_d slicer_d level1_d level0_d] to_logic
+ato_logic [rstn bias_ok_logic slicer_logic level1 level0]
++ [rstn_d bias_ok_d slicer_d level1_d level0_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 acalibration [clk_d rstn_d bias_ok_d slicer_d level1_d level0_d]
 + [mute_d done_d code5_d code4_d code3_d code2_d code1_d code0_d round_d] mt_cal_cosim

@@ -1,7 +1,7 @@
 * Power-up of the link, calibrate and trim decks: both supplies ramp over {ramp}
-* through 0.5 ohm, reset is released at the end of the ramp, and the 50 MHz
-* clock and the threshold straps come from bench sources. The dc values serve
-* any .dc sweep after the transient.
+* through 0.5 ohm, reset is released at the end of the ramp, and the threshold
+* straps come from bench sources; the logic harness makes its own 50 MHz clock.
+* The dc values serve any .dc sweep after the transient.
 
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
@@ -10,7 +10,5 @@ rsupply_logic supply_logic vdd_logic 0.5
 
 vrstn rstn_ideal 0 pwl(0 0 {ramp} 0 {ramp + 100p} {vdd})
 rrstn rstn_ideal rstn_source 100
-vclk clk_ideal 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk clk_ideal clk_source 100
 vlevel1 level1_source 0 {vdd * floor(level_strap / 2)}
 vlevel0 level0_source 0 {vdd * (level_strap - 2 * floor(level_strap / 2))}

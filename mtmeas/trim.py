@@ -89,7 +89,7 @@ vheldround heldround_source 0 0
 itrip xdut.xcore.trim_n xdut.xcore.trim_p dc 0
 
 xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
-xlogic clk_source rstn_source level1_source level0_source sample_source
+xlogic rstn_source level1_source level0_source sample_source
 + bias_ok data code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic round_logic
 + mute done vdd_logic 0 mt_logic_harness
 
@@ -99,9 +99,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(done) v(code5_logic) v(code4_logic) v(code3_logic) v(code2_logic) v(code1_logic) v(code0_logic) v(round_logic) v(data) v(xdut.out_p) v(xdut.out_n)
-* The search is over once done rises, so the transient stops 20 ns later.
+* The search is over once done rises, so the transient stops 20 ns later. The
+* logic's clock edges are event times that the transient lands on at any step,
+* so between them the step may grow to 1 ns while the chain settles.
 stop when v(done) gt {vdd / 2}
-tran 50p {tstop_ns}n 0 500p uic
+tran 50p {tstop_ns}n 0 1n uic
 delete all
 let settled = time[length(time) - 1] + 20e-9
 set settled_time = $&settled
