@@ -99,11 +99,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(done) v(code5_logic) v(code4_logic) v(code3_logic) v(code2_logic) v(code1_logic) v(code0_logic) v(round_logic) v(data) v(xdut.out_p) v(xdut.out_n)
-* The search is over once done rises, so the transient stops 20 ns later. The
-* logic's clock edges are event times that the transient lands on at any step,
-* so between them the step may grow to 1 ns while the chain settles.
+* The search is over once done rises, so the transient stops 20 ns later. Its
+* step stays at 500 ps at most: at 1 ns, 3 of 40 samples at slow_cold stalled
+* in the reference's HBT with "timestep too small".
 stop when v(done) gt {vdd / 2}
-tran 50p {tstop_ns}n 0 1n uic
+tran 50p {tstop_ns}n 0 500p uic
 delete all
 let settled = time[length(time) - 1] + 20e-9
 set settled_time = $&settled
