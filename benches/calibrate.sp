@@ -30,7 +30,7 @@ bpower power 0 v = -i(vsupply) * {vdd} * 1000
 * fewer iterations for the same done and bias_ok times within 0.05 ns. The clock
 * edges are event times that the transient lands on at any step, so the step may
 * grow to 1 ns between them: against 200 ps, done moved by under 0.01 ns and
-* bias_ok by under 0.5 ns at tt, slow_cold and fast_cold.
+* bias_ok by under 0.5 ns at tt and slow_cold.
 .option method=gear reltol=1e-3
 .tran 50p {tstop} 0 1n uic
 .control

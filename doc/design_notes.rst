@@ -772,3 +772,38 @@ CI time
    time points but the same CPU time in the calibrate bench. ci_time stays
    open. A cheaper trim calibration, whose 80 runs take a third of the CPU
    time, is the next step.
+
+   A fifth attempt took the run under 40 minutes. A trim sample spent 39 of
+   its 56 s in the calibration transient, whose 3,700 time points came 74 to
+   each 20 ns clock cycle even while no code moved: every edge of the bench's
+   analog clock, and of the kit buffer behind it, cut the step of the whole
+   chain. The logic harness now takes its 50 MHz clock from a digital
+   source (d_osc) straight into the logic, first rising edge at 5.05 ns as
+   before; the clock comes from outside the IP and only the logic takes it.
+   The trim bench also handed the code from the logic to its bench sources
+   through seven kit muxes and seven kit buffers, a fifth of its devices;
+   they are now ideal selectors in the bench. With both, a sample's
+   calibration took 20 s instead of 38 s (``trim --corner slow_hot``,
+   nominal) with the same code and residuals. The calibrate bench, whose
+   step had been held at 200 ps, now steps up to 1 ns between the clock
+   events: against 200 ps with the digital clock, done stayed within
+   0.01 ns and bias_ok within 0.5 ns at tt and slow_cold, with the same
+   codes. Against the run of commit cc5c2d0 done moved by about 0.1 ns
+   (756.1, 796.2, 776.2 and 736.1 ns then at tt, slow_cold, slow_hot and
+   fast_cold, 756.1, 796.1, 776.1 and 736.0 ns now). The trim's calibration was
+   tried at 1 ns too, and in the CI run of commit 81d960a 3 of 40 samples at
+   slow_cold (5, 12 and 27) stopped with "timestep too small" in the
+   reference's HBT, so it keeps 500 ps, at which all of the first 27
+   converge (``trim --corner slow_cold --samples 27``); nine of them that
+   converged at both steps (1 to 4, 6, 10, 11, 13 and 26) gave the same
+   codes and residuals at both. In the clean-clone CI run of
+   commit bb87a88 (``.ci/run``, empty HOME, eight cores) the whole run took
+   36.1 minutes and 253 CPU minutes, the trim's 80 runs 56 minutes against
+   84 in the run of commit 67dc79c on the same machine, and the cores stayed
+   busy until the last two links. ci_time is met.
+
+   The kit muxes had mismatch draws of their own, so the 40 draws of each
+   trim sample's circuit changed with them. trim_yield holds at 40 of 40 at
+   both slow corners (worst 7.48 and 6.00 mV), and trim_other_end went from
+   30 and 27 of 40 to 25 and 24 of 40 (worst 35.0 and 37.3 mV) on the new
+   draws, with the same circuit; that row was open before and stays open.

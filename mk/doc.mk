@@ -61,7 +61,7 @@ doc/calibration.png: doc/calibration.csv tools/plots/calibration.py $(PLOT_READE
 
 # Demo: the whole chain at typical, then the eye of that run
 demo:
-	@echo "make demo: builds what is missing, then runs the link at tt (about 10 minutes on one core)"
+	@echo "make demo: builds what is missing, then runs the link at tt (about 7 minutes on one core)"
 	@$(MAKE) --no-print-directory demo-run
 
 demo-run: all $(MATPLOTLIB)

@@ -13,7 +13,7 @@ mirrortrim is the receive back end of a short-range 60 GHz on-off-keying link on
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone of commit cc5c2d0 with an empty HOME, eight cores), which runs `signoff run` on each configuration. The whole-chain rows simulate the drawn core from its capacitance extraction, with mt_bias, mt_slicer and the input network as schematics (signoff's table calls these runs "on the schematic" because those blocks are not drawn). The model rows come from the real-number model, whose parameters the model bench fits from runs of the whole chain at the same corner. `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one figure. The datasheet (doc/datasheet.rst) lists every figure with its source and run.
+Every figure below comes from one CI run (`.ci/run` on a clean clone of commit bb87a88 with an empty HOME, eight cores), which runs `signoff run` on each configuration. The whole-chain rows simulate the drawn core from its capacitance extraction, with mt_bias, mt_slicer and the input network as schematics (signoff's table calls these runs "on the schematic" because those blocks are not drawn). The model rows come from the real-number model, whose parameters the model bench fits from runs of the whole chain at the same corner. `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one figure. The datasheet (doc/datasheet.rst) lists every figure with its source and run.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -23,10 +23,10 @@ Every figure below comes from one CI run (`.ci/run` on a clean clone of commit c
 | Envelope-to-slicer bandwidth (at least 600 MHz) | 787.7 MHz | 613.2 MHz | 695.5 MHz | 908.5 MHz | bandwidth |
 | Slicer-input noise, 1 to 622 MHz, from .noise (at most 6 mV) | 1.58 mV | 1.41 mV | 1.66 mV | 1.57 mV | noise |
 | Trim DAC span, smaller side (at least 300 mV) | 394.0 mV | 340.9 mV | 359.8 mV | 433.3 mV | dac |
-| done after reset release (at most 1000 ns) | 756.1 ns | 796.2 ns | 776.2 ns | 736.1 ns | calibrate |
+| done after reset release (at most 1000 ns) | 756.1 ns | 796.1 ns | 776.1 ns | 736.0 ns | calibrate |
 | Reference settled after the ramp, 10 ns and 10 us (at most 500 ns) | 61.5 ns | 90.2 ns | 81.7 ns | 122.4 ns | startup |
-| Residual after trim within 12 mV (39 of 40) | | 40 of 40, worst 9.72 mV | 40 of 40, worst 5.92 mV | | trim |
-| Offset before trim, 40 samples (reported) | | -54.8 to 86.9 mV | -77.4 to 117.1 mV | | trim |
+| Residual after trim within 12 mV (39 of 40) | | 40 of 40, worst 7.48 mV | 40 of 40, worst 6.00 mV | | trim |
+| Offset before trim, 40 samples (reported) | | -93.6 to 89.2 mV | -125.8 to 122.3 mV | | trim |
 | Model swing against the transistors' at -25 dBm (within 10%) | 2.58% | 3.05% | 2.44% | 2.41% | model |
 | Logic testbench failures around the model (0) | 0 | | | | logic |
 | Unknown outputs after reset, RTL and gates (0) | 0 | | | | reset |
@@ -42,11 +42,11 @@ The project adds rows of its own:
 | Model's error-free sensitivity (-25 dBm or lower), model_sensitivity | -33 dBm | -32 dBm | -30 dBm | -33 dBm | model |
 | DAC span over 40 mismatch samples (each at least 300 mV), dac_span_mismatch | | smallest 316.1 mV | smallest 344.4 mV | | dac |
 | Phase margin of the Vbe/R loop (at least 45 degrees), bias_loop_margin | 57.6 | 66.6 | 65.5 | 49.9 | bias_loop |
-| bias_ok after reset release, 10 ns ramp (at most 200 ns), bias_ok_time | 119.6 ns | 156.6 ns | 139.1 ns | 101.2 ns | calibrate |
+| bias_ok after reset release, 10 ns ramp (at most 200 ns), bias_ok_time | 119.6 ns | 156.2 ns | 139.0 ns | 101.2 ns | calibrate |
 | Worst output when bias_ok rises, 10 ns / 10 us ramp (at most 5%), bias_ok_settled | 0.45 / 20.0%, not met | 0.39 / 16.0%, not met | 0.61 / 14.3%, not met | 0.37 / 23.5%, not met | startup |
-| Trim held at the other end of 0 to 85 C within 12 mV (39 of 40), trim_other_end | | 30 of 40, not met | 27 of 40, not met | | trim |
+| Trim held at the other end of 0 to 85 C within 12 mV (39 of 40), trim_other_end | | 25 of 40, not met | 24 of 40, not met | | trim |
 
-The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach. done comes 716.1 to 776.1 ns after reset release and bias_ok 91.6 to 154.8 ns after it, and the reference settles within 55.7 to 145.5 ns. bias_ok on the 10 us ramp misses there too (9.1 to 23.7%).
+The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach. done comes 716.1 to 776.1 ns after reset release and bias_ok 91.4 to 154.8 ns after it, and the reference settles within 55.7 to 145.5 ns. bias_ok on the 10 us ramp misses there too (9.1 to 23.7%).
 
 The drawn core (signoff/mt_core.toml, SIGNOFF PASS) has zero DRC errors and an LVS match, its area is 18,387 um2, and the bandwidth through its extraction is 787.7, 613.2, 695.5 and 908.5 MHz at tt, slow_cold, slow_hot and fast_cold. Its picture is doc/mt_core.png, drawn by tools/layout_png.py (`make layout-png`).
 
@@ -68,7 +68,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 
 | Command | What it does |
 | --- | --- |
-| `make demo` | Netlists the schematics, draws the core, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s, then prints the bit errors and writes the eye at the slicer input of that run to build/demo/eye_tt.png (about 10 minutes on one core) |
+| `make demo` | Netlists the schematics, draws the core, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s, then prints the bit errors and writes the eye at the slicer input of that run to build/demo/eye_tt.png (about 7 minutes on one core) |
 | `make test` | CI's command: the measurement tests, the RTL test of mt_cal and `signoff run` on every configuration, the crossings beside the receive chain |
 | `make layout` | Runs layout/mt_core.tcl in Magic and writes build/mt_core.gds and the core's schematic netlist |
 | `make layout-png` | Draws doc/mt_core.png from build/mt_core.gds with tools/layout_png.py |
@@ -82,28 +82,28 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 | `make datasheet-table SIGNOFF_RUN=DIR` | Writes doc/datasheet_figures.rst from the reports of a whole signoff run |
 | `make run-times SIGNOFF_RUN=DIR` | Prints each bench's runs and minutes in a whole signoff run, from its run folders |
 
-The whole CI run (`.ci/run` on a clean clone of commit cc5c2d0 with an empty HOME, eight cores) took 40.8 minutes and 295 CPU minutes, over the 40 minutes that the project allows, and ci_time stays on the pending list. The crossings run beside the receive chain, and the spec check of the receive chain took 37.1 minutes, its planted faults 3.1 more. The table gives each bench's minutes in that run, read from its run folders by `make run-times SIGNOFF_RUN=DIR` (tools/run_times.py). Each run is one ngspice thread, and a run's minutes are wall time, so the runs of the first ten minutes, when the crossings shared the cores, count up to twice their CPU time.
+The whole CI run (`.ci/run` on a clean clone of commit bb87a88 with an empty HOME, eight cores) took 36.1 minutes and 253 CPU minutes, within the 40 minutes that the project allows. The crossings run beside the receive chain, and the spec check of the receive chain took 31.7 minutes, its planted faults 3.7 more. The table gives each bench's minutes in that run, read from its run folders by `make run-times SIGNOFF_RUN=DIR` (tools/run_times.py). Each run is one ngspice thread, and a run's minutes are wall time, so the runs of the first six minutes, when the crossings shared the cores, count up to twice their CPU time.
 
 | Configuration | Bench | Runs | Minutes in all | Longest run (minutes) |
 | --- | --- | --- | --- | --- |
-| mirrortrim | link | 13 | 111.7 | 11.3 |
-| mirrortrim | trim | 80 | 106.3 | 2.6 |
-| crossings | startup | 5 | 26.8 | 5.6 |
-| mirrortrim | dac | 84 | 16.3 | 0.5 |
-| mirrortrim | swing | 4 | 15.8 | 4.8 |
-| crossings | calibrate | 5 | 14.1 | 2.9 |
-| mirrortrim | model | 4 | 9.5 | 2.6 |
-| mirrortrim | startup | 4 | 9.5 | 2.5 |
-| mirrortrim | calibrate | 4 | 6.8 | 1.8 |
-| mirrortrim | flow | 1 | 1.5 | 1.5 |
+| mirrortrim | link | 13 | 118.7 | 11.9 |
+| mirrortrim | trim | 80 | 56.0 | 1.4 |
+| crossings | startup | 5 | 26.9 | 5.6 |
+| mirrortrim | dac | 84 | 17.2 | 0.3 |
+| mirrortrim | swing | 4 | 16.9 | 4.9 |
+| mirrortrim | startup | 4 | 10.5 | 2.7 |
+| mirrortrim | model | 4 | 9.7 | 2.6 |
+| crossings | calibrate | 5 | 4.7 | 1.1 |
+| mirrortrim | calibrate | 4 | 2.4 | 0.7 |
+| mirrortrim | flow | 1 | 1.8 | 1.8 |
 | mirrortrim | bias_loop | 4 | 1.1 | 0.3 |
-| mirrortrim | bandwidth | 4 | 0.6 | 0.2 |
-| mirrortrim | logic | 1 | 0.5 | 0.5 |
+| mirrortrim | logic | 1 | 0.6 | 0.6 |
+| mirrortrim | bandwidth | 4 | 0.5 | 0.2 |
+| mt_core | bandwidth | 4 | 0.4 | 0.1 |
 | mirrortrim | noise | 4 | 0.3 | 0.1 |
-| mt_core | bandwidth | 4 | 0.3 | 0.1 |
 | mirrortrim | reset | 1 | 0.0 | 0.0 |
 
-The locked rows start the 80 trim samples before the links at -30 dBm, so the nine links at -30 and -15 dBm and at 1.244 Gb/s start about 24 minutes in, and the longest of them (fast_cold at -15 dBm, 10.8 minutes) ends the spec check.
+The locked rows start the 80 trim samples before the links at -30 dBm, so the nine links at -30 and -15 dBm and at 1.244 Gb/s start 17 to 23 minutes in, and the tt one at -15 dBm, the last to start, ends the spec check. The cores stay busy until the last two links.
 
 ## Layout of the tree
 
