@@ -44,8 +44,13 @@ SWEEP = """
 option temp = {temp}
 dc itrip {low}u {high}u {step}u
 let differential = v(xdut.out_p) - v(xdut.out_n)
-wrdata {name}.txt differential v(data)
+wrdata {name}.txt differential v(data) {lines}
 """
+
+
+# The DAC's own code lines, written beside each sweep so that the code that the
+# DAC saw there is read back, not assumed from the selectors.
+LINES = " ".join([f"v(code{bit})" for bit in range(6)] + ["v(round)"])
 
 
 def selector(line, held_source, vdd):
@@ -145,7 +150,7 @@ def sweep(name, code, vdd, temp, step):
         # The offset before trim is only reported, so its sweep takes twice the step.
         low, high = SWEEP_UA
         step = 2 * step
-    return SWEEP.format(name=name, code=code, codes=codes, temp=temp, low=low, high=high, step=step)
+    return SWEEP.format(name=name, code=code, codes=codes, temp=temp, low=low, high=high, step=step, lines=LINES)
 
 
 def session(vdd, temp, step):
@@ -161,7 +166,7 @@ def session(vdd, temp, step):
     commands = [held_bits(vdd), "reset", "option reltol=1e-4", f"alter vselect dc = {vdd}", "alter vheldround dc = 0"]
     commands += [sweep(name, code, vdd, at, step) for name, code, at in plan]
     head, tail = deck(vdd).split(".endc", 1)
-    return head + "\n".join(commands) + "\n.endc" + tail, [name for name, _, _ in plan]
+    return head + "\n".join(commands) + "\n.endc" + tail, [(name, code) for name, code, _ in plan]
 
 
 def run_ngspice(folder, text):
@@ -195,11 +200,36 @@ def offset_of(folder, name, vdd):
     return decision_offset(differential[zero], trip)
 
 
+def code_on_lines(folder, name, vdd):
+    """The code and rounding unit that the DAC's lines held through a sweep.
+
+    Each line must stay within 10% of a rail at every point, or the sweep did
+    not hold one code.
+    """
+    table = read_table(folder / f"{name}.txt")
+
+    def level(line):
+        values = column(table, f"v({line})")
+        if all(value > 0.9 * vdd for value in values):
+            return 1
+        if all(value < 0.1 * vdd for value in values):
+            return 0
+        raise MeasurementError(f"sweep {name}: line {line} is not held at a rail "
+                               f"({min(values):.3f} to {max(values):.3f} V)")
+
+    return sum(level(f"code{bit}") << bit for bit in range(6)), level("round")
+
+
 def measure_once(folder, vdd, temp, step):
-    text, names = session(vdd, temp, step)
+    text, plan = session(vdd, temp, step)
     run_ngspice(folder, text)
     results = {"code": held_code(folder, vdd)}
-    for name in names:
+    for name, code in plan:
+        expected = results["code"] if code == "held" else code
+        seen, rounding = code_on_lines(folder, name, vdd)
+        if seen != expected or rounding:
+            raise MeasurementError(f"sweep {name}: the DAC saw code {seen} with the rounding unit "
+                                   f"{'on' if rounding else 'off'}, not code {expected} with it off")
         results[name] = offset_of(folder, name, vdd) * 1e3
     return results
 

@@ -8,7 +8,7 @@ from mtmeas.offset import decision_offset, trip_point
 from mtmeas.prbs import prbs7
 from mtmeas.span import span
 from mtmeas.swing import swing
-from mtmeas.trim import offset_of
+from mtmeas.trim import code_on_lines, offset_of
 from mtmeas.waveform import MeasurementError, mean_between, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -178,6 +178,29 @@ class TrimSweep(unittest.TestCase):
     def test_missing_sweep_fails(self):
         with self.assertRaises(MeasurementError):
             offset_of(CASES, "no_such_sweep", 1.08)
+
+
+class TrimCodeLines(unittest.TestCase):
+    def test_code_read_bit_by_bit(self):
+        # code0 to code5 low, low, high, high, low, high is 4 + 8 + 32 = 44; the
+        # reversed bit order would read 13, and a line 2 mV off its rail still counts
+        self.assertEqual(code_on_lines(CASES, "trim_lines_44", 1.08), (44, 0))
+
+    def test_rounding_unit_on_is_reported(self):
+        self.assertEqual(code_on_lines(CASES, "trim_lines_44_round", 1.08), (44, 1))
+
+    def test_line_off_its_rail_fails(self):
+        # code3 at half the supply at zero current: no single code was held
+        with self.assertRaises(MeasurementError):
+            code_on_lines(CASES, "trim_lines_midrail", 1.08)
+
+    def test_sweep_without_lines_fails(self):
+        with self.assertRaises(MeasurementError):
+            code_on_lines(CASES, "trim_sweep", 1.08)
+
+    def test_missing_sweep_fails(self):
+        with self.assertRaises(MeasurementError):
+            code_on_lines(CASES, "no_such_sweep", 1.08)
 
 
 class Swing(unittest.TestCase):
