@@ -773,18 +773,21 @@ CI time
    open. A cheaper trim calibration, whose 80 runs take a third of the CPU
    time, is the next step.
 
-   A fifth attempt took the run under 40 minutes. A trim sample spent 39 of
-   its 56 s in the calibration transient, whose 3,700 time points came 74 to
-   each 20 ns clock cycle even while no code moved: every edge of the bench's
-   analog clock, and of the kit buffer behind it, cut the step of the whole
-   chain. The logic harness now takes its 50 MHz clock from a digital
-   source (d_osc) straight into the logic, first rising edge at 5.05 ns as
-   before; the clock comes from outside the IP and only the logic takes it.
-   The trim bench also handed the code from the logic to its bench sources
+   A fifth attempt took the run under 40 minutes, in two steps. First, the
+   trim bench had handed the code from the logic to its bench sources
    through seven kit muxes and seven kit buffers, a fifth of its devices;
-   they are now ideal selectors in the bench. With both, a sample's
-   calibration took 20 s instead of 38 s (``trim --corner slow_hot``,
-   nominal) with the same code and residuals. The calibrate bench, whose
+   they are now ideal selectors in the bench, and the trim's 80 runs took 84
+   minutes instead of 106 (CI runs of commits 67dc79c and cc5c2d0, on a
+   slower day for the first). A trim sample then still spent 39 of its 56 s
+   in the calibration transient, whose 3,700 time points came 74 to each
+   20 ns clock cycle even while no code moved: every edge of the bench's
+   analog clock, and of the kit buffer behind it, cut the step of the whole
+   chain. So, second, the logic harness takes its 50 MHz clock from a
+   digital source (d_osc) straight into the logic, first rising edge at
+   5.05 ns as before; the clock comes from outside the IP and only the logic
+   takes it. That alone took a sample's calibration from 38 s to 20 s
+   (``trim --corner slow_hot``, nominal, both with the selectors) with the
+   same code and residuals. The calibrate bench, whose
    step had been held at 200 ps, now steps up to 1 ns between the clock
    events: against 200 ps with the digital clock, done stayed within
    0.01 ns and bias_ok within 0.5 ns at tt and slow_cold, with the same
@@ -807,3 +810,15 @@ CI time
    both slow corners (worst 7.48 and 6.00 mV), and trim_other_end went from
    30 and 27 of 40 to 25 and 24 of 40 (worst 35.0 and 37.3 mV) on the new
    draws, with the same circuit; that row was open before and stays open.
+
+Trim sweeps read their code back
+   With ideal selectors handing the code to the DAC, nothing showed which
+   code the DAC actually held during a sweep: a deck that left the selectors
+   on the logic's side (tried on a copy, ``trim --corner slow_hot
+   --samples 2``) swept code 0 and would have reported its offset as the
+   residual. Each sweep now writes the DAC's own code and rounding lines,
+   and the trim bench fails unless every line sits within 10% of a rail
+   throughout and they spell the held code (or mid code) with the rounding
+   unit off. That copy now stops with "the DAC saw code 0 ... not code 29";
+   the real deck gives the same codes and residuals as before at slow_hot
+   (samples 1 and 2).
