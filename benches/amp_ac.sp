@@ -33,8 +33,9 @@ xcbn bb_n 0 cap_cmim w=6.45u l=6.45u
 vem em_p 0 dc 0 ac 1
 
 * mt_amp and mt_dac at mid code, loaded by the slicer
-xcode code5 code4 code3 code2 code1 code0 round vdd 0 mt_static_code code=32 round_on=0
-xamp bb_p bb_n trim_p trim_n out_p out_n ibias_1 ibias_2 vdd 0 mt_amp
+xcode code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd 0 mt_static_code code=32 round_on=0
+xamp bb_p bb_n tie trim_p trim_n out_p out_n ibias_1 ibias_2 vdd 0 mt_amp
 xdac code5 code4 code3 code2 code1 code0 round trim_p trim_n ibias_dac vdd 0 mt_dac
 xslicer out_p out_n data ibias_s vdd 0 mt_slicer
 xload data vdd 0 mt_data_load
@@ -43,10 +44,12 @@ xload data vdd 0 mt_data_load
 op
 ac dec 50 1e6 2e10
 let vbb = v(bb_n) - v(bb_p)
+let vgate = v(xamp.gate_n) - v(xamp.gate_p)
 let v1 = v(trim_p) - v(trim_n)
 let vout = v(out_p) - v(out_n)
 let h = mag(vout)
 let hbb = mag(vbb)
+let hgate = mag(vgate)
 let h1 = mag(v1)/mag(vbb)
 let h2 = mag(vout)/mag(v1)
 meas ac gain find h at=1e6
@@ -57,17 +60,20 @@ let lim = gain/sqrt(2)
 let lim1 = a1/sqrt(2)
 let lim2 = a2/sqrt(2)
 let limbb = hbb[0]/sqrt(2)
+let limgate = hgate[0]/sqrt(2)
 meas ac f3db when h=$&lim fall=1
 meas ac fbb when hbb=$&limbb fall=1
+meas ac fgate when hgate=$&limgate fall=1
 meas ac f1 when h1=$&lim1 fall=1
 meas ac f2 when h2=$&lim2 fall=1
 meas ac hmax max h
 let peaking_db = 20*log10(hmax/gain)
 let bw_mhz = f3db/1e6
 let bb_pole_mhz = fbb/1e6
+let gate_pole_mhz = fgate/1e6
 let stage1_pole_mhz = f1/1e6
 let stage2_pole_mhz = f2/1e6
-print gain_db a1 a2 peaking_db bw_mhz bb_pole_mhz stage1_pole_mhz stage2_pole_mhz
+print gain_db a1 a2 peaking_db bw_mhz bb_pole_mhz gate_pole_mhz stage1_pole_mhz stage2_pole_mhz
 
 noise v(out_p,out_n) vem dec 50 1e6 622e6
 setplot noise2

@@ -34,8 +34,9 @@ vem em_p 0 0
 
 * mt_amp and mt_dac on their own supply, so their current can be read
 vip vdd_ip 0 {vdd}
-xcode code5 code4 code3 code2 code1 code0 round vdd 0 mt_static_code code=32 round_on=0
-xamp bb_p bb_n trim_p trim_n out_p out_n ibias_1 ibias_2 vdd_ip 0 mt_amp
+xcode code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd 0 mt_static_code code=32 round_on=0
+xamp bb_p bb_n tie trim_p trim_n out_p out_n ibias_1 ibias_2 vdd_ip 0 mt_amp
 xdac code5 code4 code3 code2 code1 code0 round trim_p trim_n ibias_dac vdd_ip 0 mt_dac
 xslicer out_p out_n data ibias_s vdd 0 mt_slicer
 xload data vdd 0 mt_data_load

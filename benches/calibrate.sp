@@ -14,9 +14,11 @@ vsample sample_source 0 0
 * carrier off: the input sees its 50 ohm source alone
 rsource rf_in 0 50
 
-xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
+xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd 0 mirrortrim
 xlogic rstn_source level1_source level0_source sample_source
-+ bias_ok data code5 code4 code3 code2 code1 code0 round mute done vdd_logic 0 mt_logic_harness
++ bias_ok data code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round mute done vdd_logic 0 mt_logic_harness
 
 bpower power 0 v = -i(vsupply) * {vdd} * 1000
 
@@ -26,13 +28,12 @@ bpower power 0 v = -i(vsupply) * {vdd} * 1000
 .csparam idle_start = {tstop - 100n}
 .csparam idle_stop = {tstop}
 
-* The search decides six bits on clock edges, and at reltol 1e-3 it takes a third
-* fewer iterations for the same done and bias_ok times within 0.05 ns. The clock
-* edges are event times that the transient lands on at any step, so the step may
-* grow to 1 ns between them: against 200 ps, done moved by under 0.01 ns and
-* bias_ok by under 0.5 ns at tt and slow_cold.
+* The searches decide on clock edges, and at reltol 1e-3 the run takes a third
+* fewer iterations for the same done and bias_ok times within 0.05 ns. The step
+* stays at 500 ps at most: with the cascoded reference, 1 ns stalled in its HBT
+* with "timestep too small" at tt_wcs_low_cold.
 .option method=gear reltol=1e-3
-.tran 50p {tstop} 0 1n uic
+.tran 50p {tstop} 0 500p uic
 .control
 save v(data) v(done) v(mute) v(bias_ok) v(rstn_source) v(power) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run

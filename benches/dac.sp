@@ -13,8 +13,10 @@ vsupply_logic supply_logic 0 {vdd}
 rsupply_logic supply_logic vdd_logic 0.5
 rsource rf_in 0 50
 
-xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
-xcode code5 code4 code3 code2 code1 code0 round vdd_logic 0 mt_static_code code={trim_code} round_on=0
+xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd 0 mirrortrim
+xcode code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd_logic 0 mt_static_code code={trim_code} round_on=0
 xload data vdd_logic 0 mt_data_load
 
 .option method=gear reltol=1e-4

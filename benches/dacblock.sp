@@ -31,6 +31,7 @@ xqn bb_n bb_n 0 0 npn13G2 Nx=1
 xcbp bb_p 0 cap_cmim w=6.45u l=6.45u
 xcbn bb_n 0 cap_cmim w=6.45u l=6.45u
 vem em_p 0 0
+vtie tie 0 0
 
 * code sequence 32, 0, 63, 31, 33, then 0 with round on, through kit buffers
 vc5 c5 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0)
@@ -55,7 +56,7 @@ xb1 code1 c1_in vdd 0 sg13g2_buf_1
 xb0 code0 c0_in vdd 0 sg13g2_buf_1
 xbr round cr_in vdd 0 sg13g2_buf_1
 
-xamp bb_p bb_n trim_p trim_n out_p out_n ibias_1 ibias_2 vdd 0 mt_amp
+xamp bb_p bb_n tie trim_p trim_n out_p out_n ibias_1 ibias_2 vdd 0 mt_amp
 xdac code5 code4 code3 code2 code1 code0 round trim_p trim_n ibias_dac vdd 0 mt_dac
 xslicer out_p out_n data ibias_s vdd 0 mt_slicer
 xload data vdd 0 mt_data_load

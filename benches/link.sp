@@ -6,7 +6,8 @@ mirrortrim link: power-up, calibration, then PRBS7 on the 60 GHz carrier
 .include $ROOT/benches/prbs7_envelope.inc
 
 .param ramp = 10n
-.param t0 = 900n
+* The pattern starts once done can have risen, at most 1 us after reset release
+.param t0 = 1020n
 .param rate = {rate_mbps}
 .param tbit = {1u / rate}
 .param tedge = 80p
@@ -23,9 +24,11 @@ rsample sample_ideal sample_source 100
 bemf emf 0 v = {carrier_amplitude} * v(envelope) * (1 - min(max(v(mute) / {vdd}, 0), 1)) * sin(2 * pi * 60g * (time - {t0}))
 rsource emf rf_in 50
 
-xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
+xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd 0 mirrortrim
 xlogic rstn_source level1_source level0_source sample_source
-+ bias_ok data code5 code4 code3 code2 code1 code0 round mute done vdd_logic 0 mt_logic_harness
++ bias_ok data code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round mute done vdd_logic 0 mt_logic_harness
 
 * IP supply power while data is received
 bpower power 0 v = -i(vsupply) * {vdd} * 1000

@@ -50,6 +50,22 @@ mirrortrim, the analog block:
      - input
      - CMOS
      - Rounding unit of the DAC, one whole unit (half an LSB), on during the
+       amplifier search.
+   * - tie
+     - input
+     - CMOS
+     - High ties both inputs of stage 1 to the replica's bb_n, so the
+       amplifier search sees the amplifier's offset alone. Low in operation.
+   * - ratio5 to ratio0
+     - input
+     - CMOS
+     - Ratio code of the replica junction's bias current, ratio5 the most
+       significant bit. The replica carries (48 + code) / 73 of the pumped
+       junction's current, 0.66 to 1.52 times; code 25 is a ratio of 1.
+   * - ratio_round
+     - input
+     - CMOS
+     - Half a ratio step off the replica's current, on during the ratio
        search.
    * - vdd
      - supply
@@ -107,7 +123,20 @@ mt_cal, the calibration logic (SystemVerilog):
    * - round
      - output
      - CMOS
-     - Rounding unit to mirrortrim; high during reset and the search.
+     - Rounding unit to mirrortrim; high from reset through the amplifier
+       search.
+   * - tie
+     - output
+     - CMOS
+     - Input tie to mirrortrim; high from reset through the amplifier search.
+   * - ratio[5:0]
+     - output
+     - CMOS
+     - Ratio code to mirrortrim; 100000 during reset.
+   * - ratio_round
+     - output
+     - CMOS
+     - Half ratio step to mirrortrim; high from reset until done.
 
 Operating conditions
 --------------------
@@ -141,24 +170,37 @@ Bias and power-up
 mt_bias is a beta multiplier on rppd with a start-up circuit, so every I R
 product in the chain tracks the reference. It feeds the two junctions (50 uA
 each), both amplifier tails, the slicer and the DAC, whose current carries a
-Vbe/R share that keeps the DAC's volts flat over temperature. bias_ok is the
-AND of a lag comparator on the reference and a headroom check on the junction
-feeds.
+Vbe/R share that keeps the DAC's volts flat over temperature. The beta
+multiplier and its copies to the diode loads are cascoded, and the junction
+feeds, which have no room for a cascode, take their gate line from a replica
+of the pumped feed whose drain is held at the feed's own, so every output
+stays within 3% from 1.08 to 1.32 V (the bias_supply_change row). The replica
+junction's feed carries the pumped feed's current times the trimmed ratio.
+bias_ok is the AND of a cascoded lag comparator on the reference and headroom
+checks on the junction feeds and the cascoded copies.
 
 The power-up sequence is:
 
-1. The supply ramps with rst_n low. mute is high, done is low, the code is
-   100000 (mid code) and the rounding unit is on.
+1. The supply ramps with rst_n low. mute and tie are high, done is low, the
+   code and the ratio are 100000, and both rounding units are on.
 2. rst_n is released. The reset synchroniser takes 2 cycles (40 ns).
-3. mt_cal waits for bias_ok, which passes two more flops. At the locked
-   corners bias_ok comes 101 to 157 ns after reset release on a 10 ns ramp
-   (the project's limit is 200 ns, 10 cycles).
-4. The chain settles at mid code for 4 cycles (80 ns).
-5. The search decides one bit every 4 cycles, most significant first, six
-   bits in 480 ns. The slicer is sampled 2 cycles (40 ns) after each code
-   change, and a high slicer clears the trial bit.
-6. In one more cycle the rounding unit is switched off, the threshold step is
-   subtracted from the code, done rises and mute falls.
+3. mt_cal waits for bias_ok, which passes two more flops (the project's
+   limit is 200 ns after reset release on a 10 ns ramp).
+4. The chain settles for 2 cycles with the inputs tied.
+5. The amplifier search decides one bit every 2 cycles, most significant
+   first, on the trim DAC. The slicer is sampled one cycle (20 ns) after each
+   code change, and a high slicer clears the trial bit.
+6. The rounding unit and tie drop, and the chain settles for 4 cycles.
+7. The ratio search decides six bits the same way on the ratio code, with
+   ratio_round on.
+8. In one more cycle ratio_round drops, the threshold step is subtracted
+   from the code, done rises and mute falls.
+
+We search the amplifier first with the inputs tied because its offset comes
+from MOS devices and the DAC's volts are flat over temperature, while the
+junction pair's offset is VT ln of an area ratio and grows with absolute
+temperature. The ratio trim shifts the pair's Vbe difference by VT ln of a
+current ratio, the same law, so a trim made cold holds hot.
 
 .. list-table:: Calibration timing at 50 MHz
    :header-rows: 1
@@ -172,19 +214,26 @@ The power-up sequence is:
    * - bias_ok, at most 200 ns after reset release
      - up to 10
      - up to 200 ns
-   * - Chain settle
+   * - Chain settle, inputs tied
+     - 2
+     - 40 ns
+   * - Six amplifier decisions
+     - 12
+     - 240 ns
+   * - tie released, chain settle
      - 4
      - 80 ns
-   * - Six decisions
-     - 24
-     - 480 ns
+   * - Six ratio decisions
+     - 12
+     - 240 ns
    * - Apply, done, unmute
      - 1
      - 20 ns
    * - Worst total
-     - 41
-     - 820 ns
+     - 43
+     - 860 ns plus the bias_ok synchroniser
 
+With bias_ok at 200 ns the RTL test sees done 885 ns after reset release.
 The specification's limit is done within 1000 ns of reset release, bias
 start-up included. The calibrate bench gives 736 to 796 ns at the locked
 corners and 716 to 776 ns at the crossings. Note that on a slow supply ramp
@@ -199,8 +248,12 @@ The DAC steers (2c - 63) current units between stage 1's load nodes, and its
 span referred to the slicer input must be at least 300 mV on each side of
 mid code. The search is a successive approximation on the slicer's polarity.
 With the rounding unit on during the search, the held code leaves a residual
-of at most half an LSB plus the slicer's resolution. The code is held until
-the next reset. It is not searched again when the temperature moves.
+of at most half an LSB plus the slicer's resolution. The ratio
+search then runs on the junction pair alone, and with ratio_round on during it
+the held ratio code leaves at most half a ratio step (about 3 mV at slow_cold
+and 4.6 mV at slow_hot at the slicer input). Both codes are held until the
+next reset. They are not searched again when the temperature moves, and the
+trim_other_end row checks that they hold at the other end of 0 to 85 C.
 
 After the search the code is lowered by the threshold step, saturating at 0,
 so that the no-carrier level sits below the slicer's trip point and noise on

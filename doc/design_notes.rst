@@ -413,6 +413,330 @@ against the 1 bit that level 3 loses there (strong_signal row, ``link
 stays at level 3, the lowest level with the fewest errors, and strong_signal
 stays open.
 
+Bias reference, bias_ok and the replica feed's ratio trim
+---------------------------------------------------------
+
+Reference that followed the supply
+   The bias_supply bench sweeps the supply from 1.08 to 1.32 V with the whole
+   chain as load and gives each output's span over the sweep in percent of
+   its value at 1.2 V. The old block gave 14.5, 11.8 and 3.0% for ibias_p,
+   ibias_1 and ibias_dac at tt, and 16.7, 13.7 and 3.2% at slow_cold
+   (``signoff sim signoff/mirrortrim.toml bias_supply --corner
+   tt,slow_cold,slow_hot,fast_cold``). A 0 V probe in MP4 put 9.7% of it in
+   the core itself. An ideal cascode on MN2 left 3.6% in the core, and an
+   ideal copy in place of MP3 0.6%.
+
+   The core now has a PMOS cascode on MP3 and on the diode MP4 (MQ3, MQ4 on
+   vcp) and an NMOS cascode on MN2 (MC2 on vcn). vcp is a diode unit and
+   RCP below vdd, so MP4 sits near 0.3 V, and vcn is a diode unit and RCN
+   above vss. The copies to the diode loads (ibias_1, ibias_2, ibias_s)
+   carry the same PMOS cascode, so each sits at MP4's Vsd. The cascode lines
+   first put MP4 near 0.16 V at tt and MQ4 short of headroom at fast_low_hot
+   (4.9%), and RCP and RCN went to 62 and 46 um.
+
+   The junction feeds have no room for a cascode, so their line pf is set by
+   a replica of the pumped feed. 33 feed units (MPFD) carry a 20 uA
+   reference from the nb line, and a pair (MA1, MA2) steers current into the
+   line's diode MPD until their drain fq stands at the pumped feed's drain
+   ibias_p. MPFD and MPP then see the same Vsd at any supply. A first cut had
+   MA2's drain on vdd, and its channel-length modulation moved fq 22 mV
+   against ibias_p over the sweep, so MA2 got a twin diode (MPE). With a
+   20 uA tail the loop gain was near 20 and the feeds still sat 1.3% above
+   the other outputs (fast_cold). The tail is now 40 uA with 8/1 um devices
+   and the floor current in MPD 2.5 uA, so the pair runs near balance and
+   fq stays within 13 mV of ibias_p. A try with the larger pair and a 10 uA
+   floor left the pair 60 mV out of balance.
+
+   Worst change now (bias_supply, extracted core): 1.26, 1.51, 1.86 and 1.21%
+   at tt, slow_cold, slow_hot and fast_cold, and 1.30, 1.38, 1.61, 1.12 and
+   2.69% at tt_wcs_low_cold, tt_bcs_low_cold, slow_bcs_low_cold,
+   fast_wcs_high_cold and fast_low_hot (``signoff sim signoff/crossings.toml
+   bias_supply --corner ...``). ibias_dac stays within 0.8%.
+
+Bandwidth lost to the feed units
+   The first feed array (units of 1/0.5 um, each with its own drain) with
+   the pair's gate directly on ibias_p cut the bandwidth at slow_cold from
+   613.2 to 512.7 MHz (a scratch copy of the bandwidth bench, old and new
+   block). The feed's drain capacitance hangs on bb_p through the
+   detector's rppd, and the reference also gave 7% less current at
+   slow_cold, so the junction's 1/gm rose. Units of 0.5/0.5 um gave
+   560.5 MHz, the pair's gate behind RFT (about 50 kohm) 569.2 MHz, and a
+   0.6 pF decoupling capacitor on pf 574.0 MHz, which was not kept. The feed
+   units are modelled as one array of fingers with shared drains (half a
+   drain diffusion a unit, no drain perimeter along the gate), which gave
+   582.0 MHz. RS at 15.6 um and 33 replica units on fq bring the currents at
+   slow_cold back to the old block's (ibias_p 39.3 uA, ibias_1 15.8 uA), and
+   the bandwidth bench gives 623.3 MHz at slow_cold. Note that ibias_p is
+   now 52.8 uA at tt and 58.4 uA at slow_hot (49.2 and 52.9 uA before).
+
+Slow start with the cascodes
+   The cascode lines come from the core's own current, so at start-up vcp
+   stayed high and starved the core, and bias_ok rose 334 ns into the 10 ns
+   ramp at slow_cold (a short transient of the startup deck). MSP pulls vcp
+   to vss and MSN lifts vcn while su is high. A trial of MS1 at 0.5/8 um let
+   su fall too early, so it is back at 0.5/2 um.
+
+bias_ok on a slow ramp
+   With the outputs flat over the supply range, the old probes on the
+   junction feeds nearly close bias_ok_settled, but at slow_hot bias_ok rose
+   at 0.95 V with ibias_p 5.45% low, because the cascoded core drops out
+   below about 1 V. MTQ1, MTQ2 and MTQS conduct into tr_x once the copies'
+   cascodes leave saturation (gate on vcp, source and well on the output).
+   At 1/0.5 um they drew 1.5% of ibias_1 at fast_low_hot and 1.08 V, so
+   they are 0.5/2 um.
+
+   On the 10 us ramp bias_ok now rises with the worst output 3.26, 3.70,
+   4.09 and 3.27% off at tt, slow_cold, slow_hot and fast_cold (startup,
+   extracted core), where the old block gave 20.0, 16.0, 14.3 and 23.4%. The
+   10 ns ramp stays under 1.5%, and settle_ns is 80.5, 120.3, 121.2 and
+   56.6 ns.
+   At the crossings it is 2.84, 3.51 and 3.18% at tt_wcs_low_cold,
+   slow_bcs_low_cold and fast_wcs_high_cold (13.6, 15.7 and 23.7% before);
+   tt_bcs_low_cold was not run on the last netlist. At
+   fast_low_hot the 10 ns ramp from zero stopped with "timestep too small"
+   in the detector junction at 41 ns, after the two other cases had run
+   (78.7 ns settle on the 10 ns ramp).
+
+   bias_ok rises 163.4, 121.4 and 102.3 ns after reset release at slow_cold,
+   tt and fast_cold, and done at 796.1, 756.1 and 736.0 ns (calibrate). The
+   Vbe/R loop keeps 62.2 and 49.1 degrees at slow_hot and fast_cold
+   (bias_loop). The DAC spans 364.4 and 388.2 mV at slow_cold and slow_hot
+   with 235.7 mV of unit headroom at slow_cold (dac, ``--samples 0``), and
+   the idle power at tt is 2.25 mW (calibrate).
+
+bias_ok under mismatch
+   ok_x was the meeting point of two saturated devices (MK1 against MK2), so
+   their output conductance set its level, 0.88 V at 1.32 V at
+   fast_wcs_high_cold nominally. Cascodes on both (MQK1 on vcp, MQK2 on vcn)
+   lift it to where MQK1 leaves saturation. The bias_ok bench (operating
+   point with the chain as load) gives ok_x from 1.184 to 1.221 V over 20
+   samples at fast_wcs_high_cold and from 1.171 to 1.205 V at fast_cold,
+   against an inverter threshold near 0.66 V, and bias_ok at the supply in
+   every sample (``bias_ok --corner fast_cold --samples 20``, and the same
+   through signoff/crossings.toml).
+
+Replica feed ratio trim
+   The pumped feed MPP is 73 units of 0.5/0.5 um on pf. The replica feed is
+   47 fixed units, a fixed half unit (two units in series), a switched half
+   unit and binary groups of 32, 16, 8, 4, 2 and 1 units on ratio5 to
+   ratio0. The steps are linear in current, one unit (1/73 of the pumped
+   current) a code, so the replica carries (48 + code)/73 of the pumped
+   current with ratio_round low, and half a unit less with it high. Code 0
+   gives 0.658, code 63 gives 1.521, and the neutral code is 25 (ratio
+   1.000), now the default of mt_static_code. A switched group's gates go to
+   pf through a PMOS switch or to vdd through another, so the feed loses no
+   headroom.
+
+   With the kit's PMOS threshold constant of 2.2 mV um a unit of 0.25 um2
+   has a threshold sigma of 4.4 mV, about 5% of its current, so the MSB
+   carry (32 against 31 units) has a sigma of about 0.4 of a step and goes
+   backwards in well under 1% of samples.
+
+   Operating points with the chain at mid code (a scratch copy of the
+   bias_ok bench with the static code's ratio set, ``--at
+   ratio_code=0,24,25,26,63``) give the slicer-input differential below. A
+   higher ratio code raises in_p - in_n. ibias_p stays the same at every
+   code (52.751 uA at tt).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - code 0 (mV)
+        - code 25 (mV)
+        - code 63 (mV)
+        - step 24 to 26 (mV)
+        - Ir/Ip at 0, 63
+      * - tt
+        - -116.6
+        - 7.05
+        - 132.8
+        - 4.09
+        - 0.660, 1.509
+      * - slow_cold
+        - -90.6
+        - 6.45
+        - 104.8
+        - 3.21
+        - 0.662, 1.503
+      * - slow_hot
+        - -133.2
+        - 6.60
+        - 147.7
+        - 4.62
+        - 0.662, 1.501
+
+   At slow_cold and code 63 the replica feed keeps 0.207 V across it
+   (0.238 V at code 25). Scratch copies of the swing and bandwidth benches
+   with the ratio set give 347.7 and 310.3 mV of swing at -25 dBm and
+   630.2 and 626.0 MHz at codes 0 and 63 at slow_cold (623.3 MHz at mid
+   code in the bandwidth bench itself).
+
+Input tie
+---------
+
+The tie is drawn in the plan's form. A PMOS series switch (MTS, 6u x 0.13u)
+runs from bb_p to stage 1's gate node gate_p, and a minimum PMOS (MTH) runs
+from gate_p to bb_n. Both are PMOS because bb sits at 0.7 to 0.8 V, where an
+NMOS with its gate at 1.08 V barely conducts. tie drives MTS directly and MTH
+through an inverter inside mt_amp (MTIP, MTIN). On the gate_n side an always-on
+copy of MTS (MTSD, gate at vss) and an always-off copy of MTH (MTHD, gate at
+vdd, to bb_p) give gate_n the same loads, so the pair stays balanced. In the
+core the four switches sit in one PMOS row over stage 1 in the order MTHD, MTS,
+MTSD, MTH, a mirror image with bb_p and bb_n swapped, with the inverter's PMOS
+at the row's end and its NMOS at the end of stage 1's row. tie is a port of the
+core, and gate_p, gate_n and tie_inv are nets of it.
+
+Stage 1's neutralisation caps CN1 moved to the gate nodes and grew from
+2.9u to 4.2u. The series switch alone would have cost the envelope path about
+60 MHz, as the next notes show, and the larger CN1 cancels part of the gate's
+capacitance behind the switch as well as M1's Miller load.
+
+.. list-table:: Tie figures at slow_cold unless stated
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Core bandwidth, before the tie
+     - 613.2 MHz
+     - ``signoff sim signoff/mt_core.toml bandwidth --corner slow_cold``, and the
+       same from ``signoff/mirrortrim.toml bandwidth``
+   * - Core bandwidth with the tie
+     - 614.65 MHz (tt 776.41, slow_hot 674.60, fast_cold 889.25)
+     - the same two commands, each corner
+   * - Peaking and step overshoot
+     - 0 dB at every corner, overshoot at most 0.5% (slow_hot)
+     - the core bandwidth deck, and the same deck with a 1 mV step on em_p
+   * - MTS on resistance and its load on gate_p
+     - 1.03 kohm and 4.9 fF
+     - one device at 0.8 V, gate at 0 V, ss at 0 C, .ac at 1 GHz
+   * - MTH leakage when off, 85 C
+     - 2.9 pA at ff and 1.2 pA at ss, at most, from 100 mV below to 100 mV
+       above bb_n
+     - one device in an operating point, bb_n at 0.7 V, gate at vdd
+   * - Differential at the gates with tie high and a 9.9 mV junction offset
+     - 28 nV
+     - the bandwidth deck in operating points, em_p raised by 10 mV
+   * - Slicer-input noise
+     - 2.82 mV at slow_hot (before at most 1.66 mV)
+     - ``signoff sim signoff/mirrortrim.toml noise --corner slow_hot``
+
+The other rows run once on the tied core held their figures. The link at
+-15 dBm still loses 1 bit at slow_cold, as before (``signoff sim
+signoff/mirrortrim.toml link --corner slow_cold --at pin_dbm=-15 --at
+rate_mbps=622``), the swing at slow_hot is 277.98 mV and done at slow_cold
+comes at 796.08 ns.
+
+In the mt_amp bench (amp_ac) the measured bb pole fell from 2090 to 1673 MHz at
+slow_cold and from 1672 to 1357 MHz at slow_hot, while the amplifier's own
+bandwidth rose from 819 to 883 MHz and from 817 to 872 MHz. The bench's bb
+network is a bench model, and the bb pole budget of 2.0 GHz was not met there
+before the tie either. The bench now also reports the pole at the gate nodes
+(1676 and 1375 MHz).
+
+Series tie switch in the envelope path
+   The first trials put the tie's devices by hand into the extracted netlist of
+   the core before the tie (stage 1's gates renamed to gate_p and gate_n, no
+   wiring), run in the bandwidth deck of ``signoff sim signoff/mt_core.toml
+   bandwidth --corner slow_cold``. With CN1 at 2.9u the series switch left
+   387, 514, 550, 554 and 537 MHz at 1.5, 4, 8, 12 and 24 um, because its on
+   resistance sits in series with stage 1's gate capacitance, about 70 fF with
+   Miller. A wider switch only adds capacitance on both sides. The plan's form
+   could not keep the 600 MHz row there.
+
+Single switch between bb_p and bb_n
+   The fallback of one PMOS between bb_p and bb_n, closed while tie is high,
+   costs only its off-state load. In the same trial it left 609.6, 604.2, 595.3
+   and 577.8 MHz at 4, 10, 20 and 40 um, and drawn at 8 um the core gave
+   600.23 MHz (both bandwidth benches at slow_cold). While tie is high this
+   switch carries the junction pair's offset current, and the gates keep the
+   share Rsw / (Rsw + about 1 kohm of the two junctions). With the pumped
+   emitter raised by 10 mV (9.90 mV at bb open) the gates kept 5.05, 2.90,
+   1.70 and 0.93 mV at 4, 10, 20 and 40 um, so 51% to 9% of the junction
+   offset would go into the flat DAC code and come back 31% larger or smaller
+   at the other end of 0 to 85 C. That defeats the tie, so this form was not
+   kept.
+
+Series switch on the replica side
+   A series switch from bb_n to M1N's gate, with the tie to bb_p, keeps every
+   series element out of the pumped path and carries no offset current. It
+   still left 548 to 591 MHz (1 to 4 um, no wiring), since M1N's gate then
+   follows the tail through its Cgs at high frequency, and a 300 fF MIM from
+   that gate to vss brought it only to 588 MHz.
+
+Fix, CN1 on the gate nodes
+   With CN1 between each gate node and the opposite load node, the same
+   trial gave 582, 608, 628 and 650 MHz at 3.5u, 3.8u, 4.0u and 4.2u for a 6 um
+   switch. Drawn, gate_p carries 12.4 fF of wiring behind the switch that the
+   trial did not have, and the core gave 593.45 MHz at 4.0u, 614.65 MHz at
+   4.2u and 628.69 MHz at 4.4u (and 615.77 MHz at 4.2u with an 8 um switch).
+   4.2u and a 6 um switch are kept, with no peaking and a clean step at every
+   corner. The response near 600 MHz falls only about 0.1 dB for each 10 MHz, so
+   the figure moves a lot for small changes in loading.
+
+Trim with two searches
+   The trim bench hands the ratio code, its half step and the tie to bench
+   sources through the same ideal selectors as the DAC's code, reads all 15
+   lines back in every sweep, and fails unless they spell the held codes (or
+   DAC code 32 and the neutral ratio of the static code block) with tie and
+   both half steps low. ``signoff sim signoff/mirrortrim.toml trim --corner
+   slow_cold --samples 2`` ran clean in 32 s a sample. It gave offsets before
+   trim of 8.70 and 20.51 mV, held codes 31 and 30, ratio 32, residuals of
+   4.35 and 0.79 mV and 2.44 and 0.84 mV at 85 C. On this branch the logic
+   still holds tie low and the ratio at 100000, and the bias block does not
+   yet use the ratio, so the DAC search trims the junction offset too and
+   these residuals do not yet show the two searches. The same run at slow_hot
+   gave 15.21 and 17.90 mV before trim, the same codes, residuals of 2.44 and
+   0.84 mV and 4.35 and 0.79 mV at 0 C.
+
+   A copy of the bench that held tie high through the sweeps stopped with
+   "the lines held tie high" (``trim --corner slow_hot``). It first tried every
+   sweep grid, because the retry on a finer grid caught every error, so a
+   wrong held line now fails at once.
+
+Calibration logic with two searches
+-----------------------------------
+
+A bit in two cycles leaves no room for a separate second synchroniser flop on
+the slicer. The code changes at one edge, the first flop samples the slicer at
+the next, and the edge after that must already take the decision. The code and
+ratio registers therefore act as the second flop, and the slicer has a single
+flop of its own. A mutant that reads the slicer itself instead of that flop is
+a listed miss, because the bench models no metastability.
+
+With bias_ok at 200 ns after reset release, the RTL test
+(``make rtl-test``) sees done 885 ns after release. The sequence from bias_ok
+to done is 34 cycles, and the logic bench holds every calibration to that
+bound, so a mutant that adds settle cycles is caught even when bias_ok comes
+early.
+
+The ratio search keeps a trial bit unless the slicer is high, as the amplifier
+search does, because a higher ratio code raises in_p - in_n. The ratio's
+rounding unit takes half a step toward a lower code. That is the right side
+for this rule whatever the ratio's sign, since the search ends at the highest
+code whose rounded trial is not past the trip. The sign sits in one localparam
+(``RATIO_TOO_HIGH``).
+
+Failures met on the way:
+
+- The RTL test's slicer was an ``always @*`` block that called a function, and
+  Icarus did not wake it when the offsets or tie changed, since it does not see
+  what a function reads. After a reset in the middle of a search the slicer kept
+  a stale level and the search ended at code 32. The expression is now written
+  out in the block.
+- Verilator 5.046 wrote C++ that did not compile (``__Vfork_31__sync`` not
+  declared) for the fork in the bench's calibrate task once the initial block
+  grew large. The reference sweeps now run in an always process that a flag
+  starts, and calibrate waits for the flag to clear.
+- The first mutant run missed settle_skipped. The bench's lower bound on the
+  first code change left out the cycle in which the sequencer leaves the wait
+  for bias_ok, so a settle one cycle short still passed. The bound now counts
+  it (7 cycles from bias_ok, 9 from reset release).
+- The same run hung on tie_kept_after_done, because the case that resets in
+  the tie settle waited for tie to fall with no limit. Each reset step now
+  waits at most 100 cycles and fails if the step is never reached.
+
 Failures and fixes
 ------------------
 
@@ -461,6 +785,32 @@ Vbe/R loop slow, then oscillating
    second stage's gain, a larger compensation capacitor to vss and a
    pre-charge of that capacitor during start-up fixed both (startup, all
    corners).
+
+DAC too slow for a two-cycle bit
+   With a bit in two cycles the slicer is sampled 20 ns after each code
+   change, and the first 16-sample trim run of both searches held 2 of 16
+   samples outside 12 mV at the other end of the range (worst 38.4 mV,
+   ``signoff sim signoff/mirrortrim.toml trim --corner slow_cold --samples
+   16``). In the worst sample the amplifier search held code 40, where a
+   sweep with the inputs tied gave 60.9 mV, so the ratio search had taken
+   the amplifier's offset and it drifted with temperature. Each code change
+   dumps the switch gates' charge, with 90 to 160 fF of wiring a gate net,
+   into gate_on through the inverters, and gate_on rose from 0.216 to
+   0.335 V and took about 40 ns to come back, while the trim nodes swung by
+   15 mV either way for the first 20 ns (a transient of that sample's deck).
+   MPG and MNG now have eight fingers each at the same density, 128 uA in
+   all, and the same deck settles within 10 ns. The 16-sample runs then gave
+   16 of 16 at the other end at slow_cold and slow_hot (worst 5.8 and 7.8
+   mV).
+
+Calibrate deck stalled at a crossing
+   In the CI run of commit ef6c909 the calibrate deck stopped at 334 ns with
+   "timestep too small" in the reference's HBT at tt_wcs_low_cold, with its
+   step allowed to grow to 1 ns between clock edges. At 500 ps, as the trim's
+   calibration already runs, it gives bias_ok at 152.0 ns and done at
+   816.1 ns there (``signoff sim signoff/crossings.toml calibrate --corner
+   tt_wcs_low_cold``). The same run found the new bias_supply and bias_ok
+   decks still placing mt_core without its tie pin.
 
 Slicer that missed -2 mV
    The slicer's third stage had a systematic offset larger than 2 mV, so a

@@ -336,3 +336,82 @@ datasheet's power-up and calibration sections.
      - None needed at 50 MHz: it holds with the 5% derate and 0.1 ns of
        margin.
      - flow_hold row (flow bench)
+
+Review of the whole chain at temperature and supply
+---------------------------------------------------
+
+The drawn core, the model, the logic's benches and the datasheet were then
+reviewed by reading the netlists, the layout script and the pending list, and
+by three kinds of run: the signoff run on a clean clone, a DC sweep of the bias
+block's supply with the whole chain as its load, and the core's bandwidth deck
+at slow_cold with parts of its extracted wiring taken out. A second reading of
+the plan for the two searches followed, with no simulation. The rows below
+are the findings that the two searches and the new reference cover. The
+core's lost bandwidth, the layout script's router, the CI time and the demo's
+output are open and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The reference follows the supply. From 1.08 to 1.32 V at tt ibias_1
+       rose 12.6%, the junction feed 15.7% and ibias_dac 7%, because MP3 and
+       every output mirror were PMOS of L = 0.5 um whose drains took the
+       whole supply change. On a 10 us ramp bias_ok then could not rise at
+       1.05 V and still be within 5% at 1.32 V.
+     - serious
+     - Cascodes on the beta multiplier (MP3, MP4 and MN2) and on the copies
+       to the diode loads. The junction feeds, which have no room for a
+       cascode, take their gate line from a replica of the pumped feed whose
+       drain a pair holds at the feed's own drain.
+     - bias_supply_change row (bias_supply bench, every locked corner and
+       every crossing), bias_ok_settled rows (startup bench)
+   * - bias_ok's comparator node ok_x was not driven to a rail. Over 20
+       mismatch samples at fast transistors, 1.32 V and 0 C with wcs
+       passives it spread from 0.67 to 1.04 V against its inverter's
+       threshold near 0.66 V, and 2 of 20 samples left bias_ok low, so mute
+       never fell.
+     - serious
+     - Cascodes on both comparator devices lift ok_x to where the upper one
+       leaves saturation, near the rail.
+     - bias_ok_mismatch rows (bias_ok bench, 20 fixed-seed samples at
+       fast_cold and at fast_wcs_high_cold)
+   * - A trim made at one end of 0 to 85 C missed 12 mV at the other in 14
+       and 10 of 40 samples. The junction pair's Vbe mismatch grows with
+       absolute temperature and the amplifier's MOS offsets do not, and one
+       flat DAC follows only one of the two laws.
+     - serious
+     - Two searches: the amplifier's code on the flat DAC with stage 1's
+       inputs tied to the replica's bb_n, then the ratio of the replica's
+       bias current to the pumped junction's, whose correction is VT ln of a
+       ratio like the mismatch.
+     - trim_other_end and trim_yield rows (trim bench, 40 samples at
+       slow_cold and slow_hot, both codes held at the other end), done_time
+       rows
+   * - With the rounding unit on through the ratio search, the ratio code
+       cancels that half LSB too, and it comes back 31% larger or smaller at
+       the other end of the range when the rounding unit drops.
+     - serious
+     - The rounding unit drops before the ratio search, and the ratio has a
+       half step of its own (ratio_round), on through its search.
+     - logic_bench row and its deliberate bug
+       rounding_unit_on_through_ratio_search (``make logic-mutants``)
+   * - Steering the ratio symmetrically moves the pumped junction's bias,
+       its bb pole and the bandwidth at the end codes, which a bench at the
+       neutral code never sees.
+     - serious
+     - Only the replica's current is trimmed, over ln(Ir/Ip) of -0.42 to
+       +0.42 (3 sigma of the pair's area mismatch), and the pumped feed's
+       current is the same at every code.
+     - the replica feed's headroom at code 63 and swing and bandwidth at
+       codes 0 and 63, run once at slow_cold (design notes, section
+       "Replica feed ratio trim")
+   * - A trip sweep that starts a few steps before the trip solves a fresh
+       operating point beside it, which failed at slow_hot before.
+     - minor
+     - Every trip sweep of the trim bench starts from a far end.
+     - trim_yield, trim_other_end and residual_offset rows

@@ -26,13 +26,13 @@ top_box
 # fast ones first, so their tracks stay short; the supplies and the DAC's
 # logic and bias nets run in channels beside the rows.
 set over_nets {trim_p trim_n out_p out_n bb_p bb_n ibias_p ibias_n rf_p rf_n em_p
-    tail_1 tail_2 ibias_1 ibias_2}
+    gate_p gate_n tail_1 tail_2 ibias_1 ibias_2 tie_inv}
 set left_nets {vss vdd}
-set right_nets {vdd vss ibias_dac sink_ref gate_on
+set right_nets {vdd vss tie ibias_dac sink_ref gate_on
     code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf round_buf
     code5_inv code4_inv code3_inv code2_inv code1_inv code0_inv round_inv
     code5 code4 code3 code2 code1 code0 round}
-set ports {rf_p rf_n bb_p bb_n em_p code5 code4 code3 code2 code1 code0 round
+set ports {rf_p rf_n bb_p bb_n em_p tie code5 code4 code3 code2 code1 code0 round
     out_p out_n ibias_p ibias_n ibias_1 ibias_2 ibias_dac vdd vss}
 set probes {trim_p trim_n}
 
@@ -123,21 +123,38 @@ set y [res_row $y {
     dummy
 }]
 
-# Stage 1 (ABBA), the pedestal sinks as a matched pair beside it, and the
-# neutralisation caps
+# Stage 1 (ABBA), the pedestal sinks as a matched pair beside it, the tie
+# inverter's NMOS, and the neutralisation caps
 set y [mos_row $y nmos {
     dummy
-    {XM1P/a trim_p bb_p tail_1}
-    {XM1N/a trim_n bb_n tail_1}
-    {XM1N/b trim_n bb_n tail_1}
-    {XM1P/b trim_p bb_p tail_1}
+    {XM1P/a trim_p gate_p tail_1}
+    {XM1N/a trim_n gate_n tail_1}
+    {XM1N/b trim_n gate_n tail_1}
+    {XM1P/b trim_p gate_p tail_1}
     dummy
     {XMPEDP trim_p sink_ref vss}
     {XMPEDN trim_n sink_ref vss}
     dummy
+    {XMTIN tie_inv tie vss}
+    dummy
 } 0 {
-    {XCN1P bb_p trim_n}
-    {XCN1N bb_n trim_p}
+    {XCN1P gate_p trim_n}
+    {XCN1N gate_n trim_p}
+}]
+
+# Input tie over stage 1, drawn as a mirror image. Each gate has a series
+# switch from its own bb and an off switch to the other bb, the real ones on
+# the gate_p side and dummies on the gate_n side, and the inverter's PMOS ends
+# the row.
+set y [mos_row $y pmos {
+    dummy
+    {XMTHD gate_n vdd bb_p}
+    {XMTS bb_p tie gate_p}
+    {XMTSD bb_n vss gate_n}
+    {XMTH gate_p tie_inv bb_n}
+    dummy
+    {XMTIP tie_inv tie vdd}
+    dummy
 }]
 
 # Junction feed resistors

@@ -14,8 +14,8 @@ set pair_gap 1.2
 
 array set trunk_x {}
 array set power {vdd 1 vss 1}
-array set quiet {trim_p 1 trim_n 1 out_p 1 out_n 1 bb_p 1 bb_n 1 ibias_p 1 ibias_n 1
-    rf_p 1 rf_n 1 em_p 1 unit5 1}
+array set quiet {trim_p 1 trim_n 1 out_p 1 out_n 1 bb_p 1 bb_n 1 gate_p 1 gate_n 1
+    ibias_p 1 ibias_n 1 rf_p 1 rf_n 1 em_p 1 unit5 1}
 set tracks {}
 set vias {}
 set metal4 {}

@@ -1,8 +1,11 @@
 // Real-number model of the mirrortrim receive chain, with the transistors' polarity.
 // A burst raises bb_n - bb_p by the detector's k2 P / (1 + P / Psat), which
-// falls back more slowly than it rises and at most at the feed's slew. Two tanh
-// limiters with their poles carry it to the slicer, and the trim DAC and the
-// chain's offset add at stage 1's output (trim_p - trim_n). The slicer's gain
+// falls back more slowly than it rises and at most at the feed's slew. The
+// junction pair's offset and the ratio trim add there as VT ln of a ratio, so
+// both scale with absolute temperature, and tie takes all of it off stage 1's
+// input. Two tanh limiters with their poles carry it to the slicer, and the trim
+// DAC and the amplifier's offset add flat at stage 1's output (trim_p - trim_n),
+// as does the chain's own offset. The slicer's gain
 // stages act as integrators: it decides once its overdrive, integrated twice from
 // the crossing, reaches a fixed level, and data follows after a fixed delay, so
 // the decision time goes as one over the root of the overdrive.
@@ -12,9 +15,13 @@
 module mt_chain (
     input  logic       carrier,
     input  real        pin_dbm,
-    input  real        extra_offset_mv,
+    input  real        amp_offset_mv,
+    input  real        junction_offset_ln,
+    input  logic       tie,
     input  logic [5:0] code,
     input  logic       round,
+    input  logic [5:0] ratio,
+    input  logic       ratio_round,
     output real        vin_mv,
     output logic       data
 );
@@ -25,6 +32,8 @@ module mt_chain (
     localparam real STEP_PS = 5.0;
     localparam real STEP_NS = STEP_PS / 1000.0;
     localparam real PI = 3.14159265358979;
+    localparam real BOLTZMANN_MV_PER_K = 0.0861733;
+    localparam real THERMAL_MV = BOLTZMANN_MV_PER_K * (TEMPERATURE_C + 273.15);
 
     // One-pole step factors, exact for an input held over a step
     localparam real RISE_FACTOR = 1.0 - $exp(-STEP_PS / DETECTOR_RISE_PS);
@@ -66,6 +75,14 @@ module mt_chain (
         return DAC_STEP_MV * (real'(int'(setting)) - 31.5) + (rounding === 1'b1 ? DAC_ROUND_MV : 0.0);
     endfunction
 
+    // Junction pair and ratio trim at the detector's output; the ratio's rounding
+    // unit takes half a step off the replica's current
+    function automatic real junction_mv(real offset_ln, logic [5:0] setting, logic rounding);
+        real steps;
+        steps = real'(int'(setting)) - RATIO_NEUTRAL_CODE - (rounding === 1'b1 ? 0.5 : 0.0);
+        return THERMAL_MV * (offset_ln + RATIO_STEP_LN * steps);
+    endfunction
+
     initial begin
         foreach (history[index]) history[index] = 1'b0;
         vin_mv = 0.0;
@@ -83,14 +100,16 @@ module mt_chain (
         else
             envelope_mv -= fall_mv((envelope_mv - target_mv) * FALL_FACTOR, DETECTOR_SLEW_MV_PS * STEP_PS);
 
-        // Stage 1, then the DAC and offset on its loads, then its pole
-        target_mv = limiter_mv(envelope_mv, STAGE1_GAIN, STAGE1_LIMIT_MV) + CHAIN_OFFSET_MV + dac_mv(code, round);
+        // Stage 1 from the junctions unless tied, then the DAC and offsets on its loads, then its pole
+        target_mv = tie === 1'b1 ? 0.0 : envelope_mv + junction_mv(junction_offset_ln, ratio, ratio_round);
+        target_mv = limiter_mv(target_mv, STAGE1_GAIN, STAGE1_LIMIT_MV) + CHAIN_OFFSET_MV + amp_offset_mv
+                    + dac_mv(code, round);
         stage1_mv += (target_mv - stage1_mv) * STAGE1_FACTOR;
 
         // Stage 2 and its pole
         target_mv = limiter_mv(stage1_mv, STAGE2_GAIN, STAGE2_LIMIT_MV);
         stage2_mv += (target_mv - stage2_mv) * STAGE2_FACTOR;
-        vin_mv = stage2_mv + extra_offset_mv;
+        vin_mv = stage2_mv;
 
         // Slicer: overdrive against the held decision, integrated twice
         overdrive_mv = vin_mv - SLICER_TRIP_MV;

@@ -18,6 +18,7 @@ PARAMETERS = (
     "STAGE2_GAIN", "STAGE2_LIMIT_MV", "STAGE2_POLE_MHZ",
     "CHAIN_OFFSET_MV", "DAC_STEP_MV", "DAC_ROUND_MV",
     "SLICER_TRIP_MV", "SLICER_DELAY_PS", "SLICER_DOUBLE_INTEGRAL_MV_PS2",
+    "TEMPERATURE_C", "RATIO_STEP_LN", "RATIO_NEUTRAL_CODE",
 )
 # The testbench's burst: on at 3 ns, off at 8 ns, 13 ns long, as in the swing testbench
 BURST_ON_NS, BURST_OFF_NS, BURST_END_NS = 3.0, 8.0, 13.0
@@ -89,9 +90,12 @@ def run(binary, arguments, log):
 
 
 def parse(text):
-    """{"swings": {dBm: (times, mV)}, "patterns": {dBm: record}, "calibrations": [record]}."""
-    swings, patterns, calibrations = {}, {}, []
-    current_swing, current_pattern, offset = None, None, None
+    """{"swings": {dBm: (times, mV)}, "patterns": {dBm: record}, "calibrations": [record], "holds": [record]}.
+
+    Calibration and hold records carry the offsets printed before them, amp_offset_mv
+    and junction_offset_ln."""
+    swings, patterns, calibrations, holds = {}, {}, [], []
+    current_swing, current_pattern, offset = None, None, {}
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words:
@@ -115,19 +119,21 @@ def parse(text):
                 current_pattern["end"] = float(words[1])
                 current_pattern = None
             elif words[0] == "offset":
-                offset = float(words[1])
-            elif words[0] == "calibrated":
-                record = {"offset_mv": offset}
+                if len(words) != 3:
+                    raise ValueError
+                offset = {"amp_offset_mv": float(words[1]), "junction_offset_ln": float(words[2])}
+            elif words[0] in ("calibrated", "held"):
+                record = dict(offset)
                 for word in words[1:]:
                     name, value = word.split("=")
                     record[name] = float(value)
-                calibrations.append(record)
+                (calibrations if words[0] == "calibrated" else holds).append(record)
         except (IndexError, ValueError):
             raise MeasurementError(f"model output line {number} not understood: {line!r}") from None
     for level, pattern in patterns.items():
         if "end" not in pattern:
             raise MeasurementError(f"the pattern at {level} dBm has no end")
-    return {"swings": swings, "patterns": patterns, "calibrations": calibrations}
+    return {"swings": swings, "patterns": patterns, "calibrations": calibrations, "holds": holds}
 
 
 def swing_mv(times, values):

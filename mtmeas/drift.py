@@ -43,7 +43,7 @@ GROUPS = [
     ("stage 2 loads", [("mt_amp", ["xr2p"], ["xr2n"])]),
     ("detector junctions", [("mt_detector", ["xq1*"], ["xq2*"])]),
     ("detector feed resistors", [("mt_detector", ["xr1"], ["xr2"])]),
-    ("detector feed mirrors", [("mt_bias", ["xmpp_*"], ["xmpn_*"])]),
+    ("detector feed mirrors", [("mt_bias", ["xmpp_*"], ["xmpn_*", "xmr*"])]),
     ("DAC units", [("mt_dac", ["xmu5_*"], ["xmu4_*", "xmu3_*", "xmu2_*", "xmu1_*", "xmu0"])]),
     ("slicer pair", [("mt_slicer", ["xm1p"], ["xm1n"])]),
     ("slicer loads", [("mt_slicer", ["xr1p"], ["xr1n"])]),
@@ -255,8 +255,10 @@ vsupply_logic supply_logic 0 {{vdd}}
 rsupply_logic supply_logic vdd_logic 0.5
 rsource rf_in 0 50
 
-xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
-xcode code5 code4 code3 code2 code1 code0 round vdd_logic 0 mt_static_code code={CODE} round_on=0
+xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd 0 mirrortrim
+xcode code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd_logic 0 mt_static_code code={CODE} round_on=0
 xload data vdd_logic 0 mt_data_load
 
 * trip current between stage 1's load nodes; positive raises out_p - out_n

@@ -302,6 +302,37 @@ def slicer_delay(overdrives_mv, delays_ps):
     return fixed, slope
 
 
+# Ratio trim
+
+BOLTZMANN_MV_PER_K = 0.0861733
+
+
+def thermal_voltage_mv(temperature_c):
+    temperature = _finite("temperature", [temperature_c], 1)[0]
+    if temperature <= -273.15:
+        raise MeasurementError(f"temperature {temperature:g} C is not above absolute zero")
+    return BOLTZMANN_MV_PER_K * (temperature + 273.15)
+
+
+def ratio_step_ln(codes, baseband_mv, temperature_c):
+    """ln of the junctions' current ratio per code, from bb_n - bb_p at two or more ratio codes.
+
+    The trim shifts the pair's Vbe difference by VT ln(Ir / Ip), so the baseband
+    differential's slope over the code, divided by VT at the run's temperature,
+    is the ratio's step. A higher code must raise bb_n - bb_p.
+    """
+    codes, values = _pairs("ratio step", codes, baseband_mv, 2)
+    if len(set(codes)) < 2:
+        raise MeasurementError("ratio step: fewer than two distinct codes")
+    count = len(codes)
+    mean_code, mean_value = sum(codes) / count, sum(values) / count
+    slope = (sum((c - mean_code) * (v - mean_value) for c, v in zip(codes, values))
+             / sum((c - mean_code) ** 2 for c in codes))
+    if slope <= 0:
+        raise MeasurementError(f"ratio step: bb_n - bb_p moves {slope:.3g} mV a code, it must rise with the code")
+    return slope / thermal_voltage_mv(temperature_c)
+
+
 # Figures of the model bench
 
 def swing_error_pct(model_mv, transistor_mv):

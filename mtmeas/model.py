@@ -54,8 +54,10 @@ venvelope envelope 0 pwl({envelope})
 bemf emf 0 v = {{carrier_amplitude}} * v(envelope) * sin(2 * pi * 60g * time)
 rsource emf rf_in 50
 
-xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round vdd 0 mirrortrim
-xcode code5 code4 code3 code2 code1 code0 round vdd_logic 0 mt_static_code code=32 round_on=0
+xdut rf_in data bias_ok code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd 0 mirrortrim
+xcode code5 code4 code3 code2 code1 code0 round
++ tie ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd_logic 0 mt_static_code code=32 round_on=0
 xload data vdd_logic 0 mt_data_load
 
 .option method=trap reltol=1e-4
@@ -90,9 +92,10 @@ vtest em_p 0 dc 0 ac 1
 rsource rf_in 0 50
 
 xfrontend rf_in rf_p rf_n bb_p bb_n 0 mt_frontend
-xcore rf_p rf_n bb_p bb_n em_p code5 code4 code3 code2 code1 code0 round out_p out_n
+xcore rf_p rf_n bb_p bb_n em_p tie code5 code4 code3 code2 code1 code0 round out_p out_n
 + ibias_p ibias_n ibias_1 ibias_2 ibias_dac vdd 0 mt_core
-xbias ibias_p ibias_n ibias_1 ibias_2 ibias_dac ibias_s bias_ok vdd 0 mt_bias
+xbias ibias_p ibias_n ibias_1 ibias_2 ibias_dac ibias_s bias_ok
++ ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 ratio_round vdd 0 mt_bias
 xslicer out_p out_n data ibias_s vdd 0 mt_slicer
 xload data vdd_logic 0 mt_data_load
 {code_drivers}
@@ -146,14 +149,17 @@ CODE_STEP = """
 op
 let {name}_stage1 = v(xcore.trim_p) - v(xcore.trim_n)
 let {name}_out = v(out_p) - v(out_n)
-print {name}_stage1 {name}_out
+let {name}_baseband = v(bb_n) - v(bb_p)
+print {name}_stage1 {name}_out {name}_baseband
 """
 TOP_DBM = -15.0
 STAGE1_FIT_FROM_MV = -20.0
 # A detector that gives little envelope still gets stage fits over a useful range
 STAGE1_FIT_LEAST_TOP_MV = 60.0
 STAGE2_FIT_FROM_MV = -150.0
-CODES = {"code0": (0, 0), "code63": (63, 0), "round32": (32, 1)}
+# Each step sets the DAC code, its rounding unit and the ratio code; None is the neutral ratio
+CODES = {"code0": (0, 0, None), "code63": (63, 0, None), "round32": (32, 1, None),
+         "ratio0": (32, 0, 0), "ratio63": (32, 0, 63)}
 
 # Slicer deck: steps from 100 mV on the far side to each overdrive, both ways
 OVERDRIVES_MV = (4.0, 10.0, 25.0, 100.0)
@@ -269,21 +275,34 @@ def slicer_steps():
     return text, events, stop
 
 
-def code_drivers(vdd):
+def neutral_ratio_code():
+    """The ratio code at which the replica runs at the pumped feed's current, the static code block's default."""
+    text = (ROOT / "benches" / "static_code.spice").read_text()
+    header = re.search(r"^\.subckt\s+mt_static_code\b.*?(?=^[^+])", text, re.MULTILINE | re.DOTALL)
+    found = re.search(r"\bratio\s*=\s*(\d+)\b", header.group(0)) if header else None
+    if not found:
+        raise MeasurementError("benches/static_code.spice gives mt_static_code no default ratio")
+    return int(found.group(1))
+
+
+def code_drivers(vdd, neutral):
     lines = []
-    for bit in range(6):
-        level = vdd if bit == 5 else 0.0
-        lines.append(f"vcode{bit} code{bit}_source 0 dc {level}")
-        lines.append(f"xdrive{bit} code{bit} code{bit}_source vdd_logic 0 sg13g2_buf_1")
-    lines.append("vround round_source 0 dc 0")
-    lines.append("xdriveround round round_source vdd_logic 0 sg13g2_buf_1")
+    for name, value in (("code", 32), ("ratio", neutral)):
+        for bit in range(6):
+            lines.append(f"v{name}{bit} {name}{bit}_source 0 dc {vdd * ((value >> bit) & 1)}")
+            lines.append(f"xdrive_{name}{bit} {name}{bit} {name}{bit}_source vdd_logic 0 sg13g2_buf_1")
+    for name in ("round", "ratio_round", "tie"):
+        lines.append(f"v{name} {name}_source 0 dc 0")
+        lines.append(f"xdrive_{name} {name} {name}_source vdd_logic 0 sg13g2_buf_1")
     return "\n".join(lines)
 
 
-def code_steps(vdd):
+def code_steps(vdd, neutral):
     steps = []
-    for name, (code, rounding) in CODES.items():
+    for name, (code, rounding, ratio) in CODES.items():
+        ratio = neutral if ratio is None else ratio
         alters = [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        alters += [f"alter vratio{bit} dc = {vdd * ((ratio >> bit) & 1)}" for bit in range(6)]
         alters.append(f"alter vround dc = {vdd * rounding}")
         steps.append(CODE_STEP.format(name=name, alters="\n".join(alters)))
     return "".join(steps)
@@ -295,8 +314,9 @@ def decks(settings):
     carrier, carrier_steps = (CARRIER_DECK.format(amplitude=f"{amplitude:.6g}", envelope=pwl(points), stop=stop,
                                                   table=table, **common)
                               for (points, stop), table in zip(split_envelope(), ("carrier.txt", "carrier_steps.txt")))
-    static = STATIC_DECK.format(code_drivers=code_drivers(settings["vdd"]), code_steps=code_steps(settings["vdd"]),
-                                **common)
+    neutral = neutral_ratio_code()
+    static = STATIC_DECK.format(code_drivers=code_drivers(settings["vdd"], neutral),
+                                code_steps=code_steps(settings["vdd"], neutral), **common)
     steps, events, stop = slicer_steps()
     slicer = SLICER_DECK.format(steps=steps, stop=stop, half=settings["vdd"] / 2, far=FAR_MV / 1e3,
                                 sweep_low=FAR_MV / 1e3 - 0.04, sweep_high=FAR_MV / 1e3 + 0.04, **common)
@@ -356,7 +376,7 @@ def carrier_fits(table, pin_dbm):
             "carrier_step_ps": max(steps) * 1e12}
 
 
-def static_fits(folder, log_text, vdd, top_envelope_mv):
+def static_fits(folder, log_text, vdd, top_envelope_mv, temperature_c):
     response = read_table(folder / "response.txt")
     frequencies = next(iter(response.values()))
     baseband, stage1, stage2 = (column(response, name) for name in ("baseband", "stage1", "stage2"))
@@ -404,6 +424,10 @@ def static_fits(folder, log_text, vdd, top_envelope_mv):
     if step <= 0:
         raise MeasurementError(f"the DAC's step of {step:.3g} mV does not raise the slicer input with the code")
     chain_offset = mid_stage1 - step / 2 - fit.tanh_stage(mid_baseband, gain1, limit1) + offset2
+
+    # The ratio trim moves the pair's Vbe difference, so it is read at the baseband
+    ratio_ends = [1e3 * printed(log_text, f"ratio{code}_baseband") for code in (0, 63)]
+    ratio_step = fit.ratio_step_ln([0, 63], ratio_ends, temperature_c)
     return {
         "stage1": (gain1, limit1, offset1, rms1), "stage2": (gain2, limit2, offset2, rms2),
         "stage1_pole": stage1_pole / 1e6, "stage2_pole": stage2_pole / 1e6,
@@ -411,6 +435,7 @@ def static_fits(folder, log_text, vdd, top_envelope_mv):
         "trip_mv": trip_mv, "chain_offset_mv": chain_offset, "mid_out_mv": mid_out,
         "step_mv": step, "mid_error_mv": mid_stage1 - (code63 + code0) / 2 - step / 2,
         "round_mv": round32 - mid_stage1,
+        "ratio_step_ln": ratio_step, "temperature_c": temperature_c,
     }
 
 
@@ -438,7 +463,7 @@ def slicer_fits(folder, events, vdd):
     return {"delay_ps": fixed, "double_integral": slope ** 2 / 2, "delays": list(zip(overdrives, delays))}
 
 
-def parameters(carrier, static, slicer):
+def parameters(carrier, static, slicer, neutral):
     gain1, limit1, _, _ = static["stage1"]
     gain2, limit2, _, _ = static["stage2"]
     for name, gain in (("stage 1", gain1), ("stage 2", gain2)):
@@ -455,11 +480,13 @@ def parameters(carrier, static, slicer):
         "DAC_ROUND_MV": static["round_mv"],
         "SLICER_TRIP_MV": static["trip_mv"], "SLICER_DELAY_PS": slicer["delay_ps"],
         "SLICER_DOUBLE_INTEGRAL_MV_PS2": slicer["double_integral"],
+        "TEMPERATURE_C": static["temperature_c"], "RATIO_STEP_LN": static["ratio_step_ln"],
+        "RATIO_NEUTRAL_CODE": neutral,
     }
 
 
 def settings_from_environment():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             raise MeasurementError(f"{name} is not set")
     return {
@@ -468,6 +495,7 @@ def settings_from_environment():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
+        "temperature_c": float(os.environ["SIGNOFF_TEMP"]),
         "pin_dbm": float(os.environ.get("SIGNOFF_PIN_DBM", "-25")),
     }
 
@@ -489,7 +517,7 @@ def block_runs(settings):
     record = joined(read_table(folder / "carrier.txt"), read_table(folder / "carrier_steps.txt"))
     carrier = carrier_fits(record, settings["pin_dbm"])
     top_envelope_mv = fit.detector_mv(fit.dbm_to_mw(TOP_DBM), carrier["k2"], carrier["psat"])
-    static = static_fits(folder, static_log, settings["vdd"], top_envelope_mv)
+    static = static_fits(folder, static_log, settings["vdd"], top_envelope_mv, settings["temperature_c"])
     slicer = slicer_fits(folder, events, settings["vdd"])
     return carrier, static, slicer
 
@@ -518,7 +546,7 @@ def main(argv=None):
         settings = settings_from_environment()
         folder = settings["folder"]
         carrier, static, slicer = block_runs(settings)
-        values = parameters(carrier, static, slicer)
+        values = parameters(carrier, static, slicer, neutral_ratio_code())
         parameter_file = folder / "mt_chain_params.svh"
         chain_model.write_parameters(parameter_file, values,
                                      f"Generated by python3 -m mtmeas.model from the block runs at {settings['corner']}; "
@@ -545,6 +573,7 @@ def main(argv=None):
     print(f"baseband_pole_mhz = {static['baseband_pole']:.1f}")
     print(f"transistor_bandwidth_mhz = {static['bandwidth']:.1f}")
     print(f"model_code = {calibration['code']:.0f}")
+    print(f"model_ratio = {calibration['ratio']:.0f}")
     for level_dbm in sorted(errors):
         print(f"# model bit errors at {level_dbm} dBm, level {level}: {errors[level_dbm]}")
     print(f"transistor_swing_mv = {carrier['swing_mv']:.3f}")

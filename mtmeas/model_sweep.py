@@ -12,8 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 LEVELS = (0, 1, 2, 3)
 PIN_FIRST, PIN_LAST = -35, -15
-OFFSET_STEPS = 61
-# The sweep runs a fifth past each end of the DAC's reach, so the ends show as out of range
+# Trimmed at one end of 0 to 85 C and held at the other, both ways
+TRIM_PAIRS = (("slow_cold", "slow_hot"), ("slow_hot", "slow_cold"))
+AMP_STEPS = 13
+JUNCTION_STEPS = 13
+# The sweep runs a fifth past each end of both searches' reach, so the ends show as out of range
 OFFSET_MARGIN = 1.2
 
 
@@ -39,6 +42,25 @@ def slicer_reach_mv(values):
     return at(0), at(63)
 
 
+def offset_grid(values):
+    """(amplifier offsets in mV at stage 1's output, junction offsets in ln) across both searches' reach.
+
+    A positive offset is met by a lower code or ratio, so each sweep runs from minus
+    the top of the reach to minus its bottom."""
+    amp_reach = values["DAC_STEP_MV"] * 31.5
+    low = [values["RATIO_STEP_LN"] * (code - values["RATIO_NEUTRAL_CODE"]) for code in (0, 63)]
+    amps = [-OFFSET_MARGIN * amp_reach - values["CHAIN_OFFSET_MV"]
+            + 2 * OFFSET_MARGIN * amp_reach * index / (AMP_STEPS - 1) for index in range(AMP_STEPS)]
+    junctions = [-OFFSET_MARGIN * low[1] + OFFSET_MARGIN * (low[1] - low[0]) * index / (JUNCTION_STEPS - 1)
+                 for index in range(JUNCTION_STEPS)]
+    return amps, junctions
+
+
+def plan_text(lines):
+    return "".join(" ".join(f"{value:.6f}" if isinstance(value, float) else str(value) for value in line) + "\n"
+                   for line in lines)
+
+
 def sensitivity(build_folder):
     rows = []
     for corner in CORNERS:
@@ -62,27 +84,60 @@ def sensitivity(build_folder):
 
 
 def calibration(build_folder):
+    """Rows of trim corner, hold corner, offsets, codes and the residual at both ends."""
     rows = []
-    for corner in CORNERS:
-        path = parameter_file(corner)
-        values = chain_model.read_parameters(path)
-        low, high = slicer_reach_mv(values)
-        binary = chain_model.build(build_folder / corner, path)
-        # A positive offset at the slicer input is met by a lower code, so the sweep
-        # runs against the reach: from minus the top end to minus the bottom end.
-        text = chain_model.run(binary, {"offsets": OFFSET_STEPS, "offset_low_mv": -OFFSET_MARGIN * high,
-                                        "offset_high_mv": -OFFSET_MARGIN * low, "level": 0},
-                               build_folder / corner / "calibration.log")
+    for trim_corner, hold_corner in TRIM_PAIRS:
+        folder = build_folder / f"{trim_corner}_to_{hold_corner}"
+        trim_path, hold_path = parameter_file(trim_corner), parameter_file(hold_corner)
+        trim_values, hold_values = chain_model.read_parameters(trim_path), chain_model.read_parameters(hold_path)
+        amps, junctions = offset_grid(trim_values)
+        points = [(amp, junction) for amp in amps for junction in junctions]
+
+        binary = chain_model.build(folder / "trim", trim_path)
+        (folder / "trim.plan").write_text(plan_text([(0, amp, junction, 0, 0) for amp, junction in points]))
+        text = chain_model.run(binary, {"plan": folder / "trim.plan", "level": 0}, folder / "trim.log")
         records = chain_model.parse(text)["calibrations"]
-        if len(records) != OFFSET_STEPS:
-            raise MeasurementError(f"{len(records)} calibrations at {corner}, not {OFFSET_STEPS}")
-        for record in records:
-            if record.get("done") != 1:
-                raise MeasurementError(f"no done at {corner} with {record['offset_mv']} mV")
-            code = int(record["code"])
-            residual = record["vin_mv"] - values["SLICER_TRIP_MV"]
-            rows.append((corner, record["offset_mv"], code, residual, int(0 < code < 63)))
+        if len(records) != len(points):
+            raise MeasurementError(f"{len(records)} calibrations at {trim_corner}, not {len(points)}")
+
+        binary = chain_model.build(folder / "hold", hold_path)
+        (folder / "hold.plan").write_text(plan_text([(1, amp, junction, int(r["code"]), int(r["ratio"]))
+                                                     for (amp, junction), r in zip(points, records)]))
+        text = chain_model.run(binary, {"plan": folder / "hold.plan"}, folder / "hold.log")
+        holds = chain_model.parse(text)["holds"]
+        if len(holds) != len(points):
+            raise MeasurementError(f"{len(holds)} held codes at {hold_corner}, not {len(points)}")
+
+        for (amp, junction), record, held in zip(points, records, holds):
+            if (held["code"], held["ratio"]) != (record["code"], record["ratio"]):
+                raise MeasurementError(f"{hold_corner} held code {held['code']:.0f} ratio {held['ratio']:.0f}, "
+                                       f"not the {record['code']:.0f} and {record['ratio']:.0f} trimmed at {trim_corner}")
+            code, ratio = int(record["code"]), int(record["ratio"])
+            rows.append({
+                "trim_corner": trim_corner, "hold_corner": hold_corner, "amp_offset_mv": amp,
+                "junction_offset_ln": junction, "done": int(record["done"]), "code": code, "ratio": ratio,
+                "residual_mv": record["vin_mv"] - trim_values["SLICER_TRIP_MV"],
+                "residual_other_end_mv": held["vin_mv"] - hold_values["SLICER_TRIP_MV"],
+                "in_range": int(0 < code < 63 and 0 < ratio < 63),
+            })
+        inside = [row for row in rows if row["trim_corner"] == trim_corner and row["in_range"] and row["done"]]
+        worst = max((abs(row["residual_other_end_mv"]) for row in inside), default=float("nan"))
+        print(f"trimmed at {trim_corner}, held at {hold_corner}: {len(inside)} of {len(points)} in range, "
+              f"worst residual there {worst:.2f} mV")
     return rows
+
+
+CALIBRATION_COLUMNS = ("trim_corner", "hold_corner", "amp_offset_mv", "junction_offset_ln", "done", "code", "ratio",
+                       "residual_mv", "residual_other_end_mv", "in_range")
+
+
+def calibration_lines(rows):
+    formats = {"amp_offset_mv": "{:.2f}", "junction_offset_ln": "{:.4f}", "residual_mv": "{:.2f}",
+               "residual_other_end_mv": "{:.2f}"}
+    lines = [",".join(CALIBRATION_COLUMNS)]
+    for row in rows:
+        lines.append(",".join(formats.get(name, "{}").format(row[name]) for name in CALIBRATION_COLUMNS))
+    return lines
 
 
 def main(argv=None):
@@ -99,9 +154,7 @@ def main(argv=None):
             lines = [made, "corner,level,pin_dbm,bit_errors,swing_mv"]
             lines += [f"{c},{level},{pin},{errors},{swing:.2f}" for c, level, pin, errors, swing in rows]
         else:
-            rows = calibration(arguments.build / "calibration")
-            lines = [made, "corner,offset_mv,code,residual_mv,in_range"]
-            lines += [f"{c},{offset:.2f},{code},{residual:.2f},{in_range}" for c, offset, code, residual, in_range in rows]
+            lines = [made] + calibration_lines(calibration(arguments.build / "calibration"))
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"{arguments.sweep} sweep failed: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,9 @@
 // Power-up offset calibration for the mirrortrim receive chain.
-// After reset release and a settled bias, we hold the LNA muted, run a 6-bit
-// successive-approximation search on the slicer's polarity with the trim DAC,
-// then drop the rounding unit, add the threshold step and release mute.
-// Each bit gets four clock cycles, and the slicer is sampled two cycles after
-// every code change.
+// With the LNA muted and stage 1's inputs tied to the replica, we search the trim
+// DAC's code on the slicer's polarity, which cancels the amplifier's own offset.
+// Then the rounding unit drops, the inputs are released, and a second search sets
+// the ratio of the junctions' bias currents against the junction pair's offset.
+// Last, the threshold step is added to the DAC code, done rises and mute falls.
 
 `timescale 1ns / 1ps
 
@@ -15,18 +15,27 @@ module mt_cal (
     input  logic [1:0] level,
     output logic       mute,
     output logic       done,
+    output logic       tie,
     output logic [5:0] code,
-    output logic       round
+    output logic       round,
+    output logic [5:0] ratio,
+    output logic       ratio_round
 );
 
     localparam logic [5:0] MID_CODE = 6'b100000;
-    localparam int SETTLE_CYCLES = 4;
-    localparam int BIT_CYCLES = 4;
+    localparam int SETTLE_CYCLES = 2;
+    localparam int TIE_SETTLE_CYCLES = 4;
 
-    typedef enum logic [1:0] {
+    // A higher ratio code raises in_p - in_n, so a high slicer means the trial ratio is too high
+    localparam logic RATIO_TOO_HIGH = 1'b1;
+
+    typedef enum logic [2:0] {
         WAIT_BIAS,
         SETTLE,
-        SEARCH,
+        AMP_SEARCH,
+        TIE_SETTLE,
+        RATIO_SEARCH,
+        APPLY,
         HOLD
     } state_t;
 
@@ -41,84 +50,115 @@ module mt_cal (
 
     assign reset_n = reset_sync[1];
 
-    // bias_ok and slicer synchronisers
+    // bias_ok synchroniser, and the slicer's first flop
     logic [1:0] bias_sync;
-    logic [1:0] slicer_sync;
+    logic       slicer_sample;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            bias_sync   <= 2'b00;
-            slicer_sync <= 2'b00;
+            bias_sync     <= 2'b00;
+            slicer_sample <= 1'b0;
         end else begin
-            bias_sync   <= {bias_sync[0], bias_ok};
-            slicer_sync <= {slicer_sync[0], slicer};
+            bias_sync     <= {bias_sync[0], bias_ok};
+            slicer_sample <= slicer;
         end
     end
 
-    // Sequencer
+    // Trial decisions
     state_t     state;
-    logic [1:0] cycle;
+    logic [1:0] count;
+    logic       deciding;
     logic [5:0] trial_bit;
-    logic [5:0] search_code;
+    logic [5:0] code_kept;
+    logic [5:0] ratio_kept;
     logic [2:0] threshold;
     logic [6:0] lowered;
-    logic [5:0] kept;
-
-    assign threshold = {level, 1'b0};
-    assign lowered   = {1'b0, search_code} - {4'b0, threshold};
 
     // A high slicer means the trial code overshoots, so its bit is cleared.
-    assign kept = slicer_sync[1] ? (search_code & ~trial_bit) : search_code;
+    assign code_kept  = slicer_sample ? (code & ~trial_bit) : code;
+    assign ratio_kept = (slicer_sample == RATIO_TOO_HIGH) ? (ratio & ~trial_bit) : ratio;
 
+    assign threshold = {level, 1'b0};
+    assign lowered   = {1'b0, code} - {4'b0, threshold};
+
+    // Sequencer. The first flop samples the slicer one cycle after each trial
+    // change, and the code or ratio register that takes the decision a cycle
+    // later is the synchroniser's second flop, so a bit takes two cycles.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state       <= WAIT_BIAS;
-            cycle       <= '0;
+            count       <= '0;
+            deciding    <= 1'b0;
             trial_bit   <= MID_CODE;
-            search_code <= MID_CODE;
             code        <= MID_CODE;
             round       <= 1'b1;
+            ratio       <= MID_CODE;
+            ratio_round <= 1'b1;
+            tie         <= 1'b1;
             mute        <= 1'b1;
             done        <= 1'b0;
         end else begin
             case (state)
                 WAIT_BIAS: begin
-                    cycle <= '0;
+                    count <= '0;
                     if (bias_sync[1]) state <= SETTLE;
                 end
 
                 SETTLE: begin
-                    cycle <= cycle + 1'b1;
-                    if (cycle == 2'(SETTLE_CYCLES - 1)) begin
-                        cycle <= '0;
-                        state <= SEARCH;
+                    count <= count + 1'b1;
+                    if (count == 2'(SETTLE_CYCLES - 1)) begin
+                        count <= '0;
+                        state <= AMP_SEARCH;
                     end
                 end
 
-                SEARCH: begin
-                    cycle <= cycle + 1'b1;
-                    if (cycle == 2'(BIT_CYCLES - 1)) begin
-                        cycle <= '0;
+                AMP_SEARCH: begin
+                    deciding <= ~deciding;
+                    if (deciding) begin
                         if (trial_bit[0]) begin
-                            search_code <= kept;
-                            state       <= HOLD;
+                            code      <= code_kept;
+                            round     <= 1'b0;
+                            tie       <= 1'b0;
+                            trial_bit <= MID_CODE;
+                            state     <= TIE_SETTLE;
                         end else begin
-                            search_code <= kept | (trial_bit >> 1);
-                            code        <= kept | (trial_bit >> 1);
-                            trial_bit   <= trial_bit >> 1;
+                            code      <= code_kept | (trial_bit >> 1);
+                            trial_bit <= trial_bit >> 1;
                         end
                     end
                 end
 
-                HOLD: begin
-                    // Threshold step toward data = 0, held at code 0
-                    if (!done) begin
-                        code  <= lowered[6] ? 6'd0 : lowered[5:0];
-                        round <= 1'b0;
-                        done  <= 1'b1;
-                        mute  <= 1'b0;
+                TIE_SETTLE: begin
+                    count <= count + 1'b1;
+                    if (count == 2'(TIE_SETTLE_CYCLES - 1)) begin
+                        count <= '0;
+                        state <= RATIO_SEARCH;
                     end
                 end
+
+                RATIO_SEARCH: begin
+                    deciding <= ~deciding;
+                    if (deciding) begin
+                        if (trial_bit[0]) begin
+                            ratio <= ratio_kept;
+                            state <= APPLY;
+                        end else begin
+                            ratio     <= ratio_kept | (trial_bit >> 1);
+                            trial_bit <= trial_bit >> 1;
+                        end
+                    end
+                end
+
+                // Threshold step toward data = 0, held at code 0
+                APPLY: begin
+                    code        <= lowered[6] ? 6'd0 : lowered[5:0];
+                    ratio_round <= 1'b0;
+                    done        <= 1'b1;
+                    mute        <= 1'b0;
+                    state       <= HOLD;
+                end
+
+                HOLD: ;
 
                 default: state <= WAIT_BIAS;
             endcase

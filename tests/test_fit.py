@@ -209,5 +209,35 @@ class Figures(unittest.TestCase):
             fit.sensitivity({})
 
 
+class RatioStep(unittest.TestCase):
+    # VT at 0 C is 23.54 mV, so 0.013 ln a code moves bb_n - bb_p by 0.306 mV a code
+    def test_known_step_comes_back_at_its_temperature(self):
+        thermal = fit.thermal_voltage_mv(0.0)
+        self.assertAlmostEqual(thermal, 23.538, places=2)
+        self.assertAlmostEqual(fit.ratio_step_ln([0, 63], [0.0, 63 * 0.013 * thermal], 0.0), 0.013, places=9)
+
+    def test_same_volts_hot_are_a_smaller_step(self):
+        volts = [0.0, 63 * 0.306]
+        cold = fit.ratio_step_ln([0, 63], volts, 0.0)
+        hot = fit.ratio_step_ln([0, 63], volts, 85.0)
+        self.assertAlmostEqual(cold / hot, (85 + 273.15) / 273.15, places=9)
+
+    def test_order_of_codes_does_not_matter(self):
+        self.assertAlmostEqual(fit.ratio_step_ln([63, 0], [19.0, 0.0], 27.0), fit.ratio_step_ln([0, 63], [0.0, 19.0], 27.0))
+
+    def test_falling_or_flat_baseband_fails(self):
+        with self.assertRaises(MeasurementError):
+            fit.ratio_step_ln([0, 63], [19.0, 0.0], 27.0)
+        with self.assertRaises(MeasurementError):
+            fit.ratio_step_ln([0, 63], [4.0, 4.0], 27.0)
+
+    def test_one_code_or_garbled_input_fails(self):
+        for codes, values, temperature in (([32, 32], [0.0, 1.0], 27.0), ([0], [0.0], 27.0),
+                                           ([0, 63], [0.0, float("nan")], 27.0), ([0, 63], [0.0, 19.0], -300.0),
+                                           ([0, 63], [0.0, "19"], 27.0)):
+            with self.assertRaises(MeasurementError):
+                fit.ratio_step_ln(codes, values, temperature)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,7 +8,7 @@ from mtmeas.offset import decision_offset, trip_point
 from mtmeas.prbs import prbs7
 from mtmeas.span import span
 from mtmeas.swing import swing
-from mtmeas.trim import code_on_lines, offset_of
+from mtmeas.trim import HeldLinesError, check_lines, code_on_lines, held_codes, neutral_ratio, offset_of
 from mtmeas.waveform import MeasurementError, mean_between, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -181,26 +181,74 @@ class TrimSweep(unittest.TestCase):
 
 
 class TrimCodeLines(unittest.TestCase):
-    def test_code_read_bit_by_bit(self):
-        # code0 to code5 low, low, high, high, low, high is 4 + 8 + 32 = 44; the
-        # reversed bit order would read 13, and a line 2 mV off its rail still counts
-        self.assertEqual(code_on_lines(CASES, "trim_lines_44", 1.08), (44, 0))
+    def test_codes_read_bit_by_bit(self):
+        # code0 to code5 low, low, high, high, low, high is 4 + 8 + 32 = 44, and
+        # ratio0 to ratio5 high, low, high, high, low, low is 1 + 4 + 8 = 13; the
+        # reversed bit order would read 13 and 44, and a line 2 mV off its rail
+        # still counts
+        held = code_on_lines(CASES, "trim_lines_44_13", 1.08)
+        self.assertEqual((held["code"], held["ratio"]), (44, 13))
+        self.assertEqual((held["round"], held["ratio_round"], held["tie"]), (0, 0, 0))
+        check_lines(CASES, "trim_lines_44_13", 1.08, 44, 13)
 
-    def test_rounding_unit_on_is_reported(self):
-        self.assertEqual(code_on_lines(CASES, "trim_lines_44_round", 1.08), (44, 1))
+    def test_swapped_codes_fail(self):
+        with self.assertRaises(MeasurementError):
+            check_lines(CASES, "trim_lines_44_13", 1.08, 13, 44)
+        with self.assertRaises(MeasurementError):
+            check_lines(CASES, "trim_lines_44_13", 1.08, 44, 32)
+
+    def test_tie_left_high_fails(self):
+        # a wrong line is not retried on another sweep grid, so it has its own error
+        self.assertEqual(code_on_lines(CASES, "trim_lines_tie", 1.08)["tie"], 1)
+        with self.assertRaises(HeldLinesError):
+            check_lines(CASES, "trim_lines_tie", 1.08, 44, 13)
+
+    def test_half_step_left_on_fails(self):
+        for name, line in (("trim_lines_44_round", "round"), ("trim_lines_ratio_round", "ratio_round")):
+            self.assertEqual(code_on_lines(CASES, name, 1.08)[line], 1)
+            with self.assertRaises(MeasurementError):
+                check_lines(CASES, name, 1.08, 44, 13)
 
     def test_line_off_its_rail_fails(self):
-        # code3 at half the supply at zero current: no single code was held
+        # ratio3 at half the supply at zero current: no single code was held
         with self.assertRaises(MeasurementError):
             code_on_lines(CASES, "trim_lines_midrail", 1.08)
 
-    def test_sweep_without_lines_fails(self):
+    def test_sweep_without_ratio_and_tie_lines_fails(self):
+        with self.assertRaises(MeasurementError):
+            code_on_lines(CASES, "trim_lines_code_only", 1.08)
         with self.assertRaises(MeasurementError):
             code_on_lines(CASES, "trim_sweep", 1.08)
 
     def test_missing_sweep_fails(self):
         with self.assertRaises(MeasurementError):
             code_on_lines(CASES, "no_such_sweep", 1.08)
+
+
+class TrimCalibration(unittest.TestCase):
+    def test_held_codes_at_done(self):
+        # the same bit patterns as the sweep case: code 44 and ratio 13
+        self.assertEqual(held_codes(CASES / "trim_calibration.txt", 1.08), (44, 13))
+
+    def test_tie_or_half_step_after_done_fails(self):
+        for name in ("trim_calibration_tie", "trim_calibration_ratio_round", "trim_calibration_no_done"):
+            with self.assertRaises(MeasurementError):
+                held_codes(CASES / f"{name}.txt", 1.08)
+
+    def test_missing_calibration_fails(self):
+        with self.assertRaises(MeasurementError):
+            held_codes(CASES / "no_such_calibration.txt", 1.08)
+
+
+class NeutralRatio(unittest.TestCase):
+    def test_default_read_from_static_code(self):
+        self.assertEqual(neutral_ratio(CASES / "static_code_ratio_27.spice"), 27)
+
+    def test_no_default_or_no_file_fails(self):
+        with self.assertRaises(MeasurementError):
+            neutral_ratio(CASES / "trim_sweep.txt")
+        with self.assertRaises(MeasurementError):
+            neutral_ratio(CASES / "no_such_file.spice")
 
 
 class Swing(unittest.TestCase):

@@ -159,11 +159,16 @@ class StaticRun(unittest.TestCase):
         mid = 2.0 + 4.6 / 2
         log = {"mid_stage1": mid, "mid_out": stage2(mid), "mid_baseband": 0.0,
                "code0_stage1": mid - 32 * 4.6, "code63_stage1": mid + 31 * 4.6, "round32_stage1": mid - 2.3}
+        # ratio trim of 0.012 ln a code about code 32, at 85 C
+        thermal = 0.0861733 * (85 + 273.15)
+        log["ratio0_baseband"] = thermal * 0.012 * (0 - 32)
+        log["ratio63_baseband"] = thermal * 0.012 * (63 - 32)
         return "".join(f"{name} = {value / 1e3:.7e}\n" for name, value in log.items())
 
     def test_known_chain_comes_back(self):
         log = self.write()
-        result = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0)
+        result = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0, temperature_c=85.0)
+        self.assertAlmostEqual(result["ratio_step_ln"], 0.012, places=6)
         gain1, limit1, offset1, _ = result["stage1"]
         gain2, limit2, offset2, _ = result["stage2"]
         self.assertAlmostEqual(gain1, 3.0, places=2)
@@ -180,21 +185,42 @@ class StaticRun(unittest.TestCase):
 
     def test_inverting_stage_is_refused(self):
         log = self.write(gain1=-3.0)
-        static = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0)
+        static = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0, temperature_c=85.0)
         carrier = {"k2": 19000.0, "psat": 0.0125, "rise_ps": 90.0, "fall_ps": 100.0, "slew_mv_ps": 0.45}
         with self.assertRaises(MeasurementError):
-            model.parameters(carrier, static, {"delay_ps": 250.0, "double_integral": 2.4e6})
+            model.parameters(carrier, static, {"delay_ps": 250.0, "double_integral": 2.4e6}, 32)
+
+    def test_parameters_carry_the_ratio_trim(self):
+        static = model.static_fits(self.folder, self.write(), 1.2, top_envelope_mv=180.0, temperature_c=85.0)
+        carrier = {"k2": 19000.0, "psat": 0.0125, "rise_ps": 90.0, "fall_ps": 100.0, "slew_mv_ps": 0.45}
+        values = model.parameters(carrier, static, {"delay_ps": 250.0, "double_integral": 2.4e6}, 32)
+        self.assertEqual(values["TEMPERATURE_C"], 85.0)
+        self.assertEqual(values["RATIO_NEUTRAL_CODE"], 32)
+        self.assertAlmostEqual(values["RATIO_STEP_LN"], 0.012, places=6)
+
+    def test_ratio_trim_that_does_nothing_fails(self):
+        log = self.write()
+        flat = "".join(line if not line.startswith("ratio") else line.split("=")[0] + "= 0.0\n"
+                       for line in log.splitlines(keepends=True))
+        with self.assertRaises(MeasurementError):
+            model.static_fits(self.folder, flat, 1.2, top_envelope_mv=180.0, temperature_c=85.0)
+
+    def test_missing_ratio_point_fails(self):
+        log = self.write().replace("ratio63_baseband", "ratio62_baseband")
+        with self.assertRaises(MeasurementError):
+            model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0, temperature_c=85.0)
 
     def test_missing_printed_value_fails(self):
         log = self.write()
         with self.assertRaises(MeasurementError):
-            model.static_fits(self.folder, log.replace("code63_stage1", "code62_stage1"), 1.2, top_envelope_mv=180.0)
+            model.static_fits(self.folder, log.replace("code63_stage1", "code62_stage1"), 1.2, top_envelope_mv=180.0,
+                              temperature_c=85.0)
 
     def test_missing_sweep_fails(self):
         log = self.write()
         (self.folder / "stage2_sweep.txt").unlink()
         with self.assertRaises(MeasurementError):
-            model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0)
+            model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0, temperature_c=85.0)
 
 
 class SlicerRun(unittest.TestCase):
@@ -230,7 +256,22 @@ class ModelOutput(unittest.TestCase):
         results = chain_model.parse((CASES / "model_output.txt").read_text())
         record = results["calibrations"][0]
         self.assertEqual(record["code"], 29.0)
-        self.assertEqual(record["offset_mv"], -12.5)
+        self.assertEqual(record["ratio"], 35.0)
+        self.assertEqual(record["tie"], 0.0)
+        self.assertEqual(record["amp_offset_mv"], -12.5)
+        self.assertEqual(record["junction_offset_ln"], 0.03125)
+
+    def test_hold_record_takes_its_own_offsets(self):
+        results = chain_model.parse((CASES / "model_output.txt").read_text())
+        self.assertEqual(len(results["holds"]), 1)
+        record = results["holds"][0]
+        self.assertEqual((record["code"], record["ratio"], record["vin_mv"]), (30.0, 40.0, 1.2))
+        self.assertEqual((record["amp_offset_mv"], record["junction_offset_ln"]), (3.0, -0.1))
+
+    def test_offset_line_without_the_junction_fails(self):
+        text = (CASES / "model_output.txt").read_text().replace("offset 3.0000 -0.100000", "offset 3.0000")
+        with self.assertRaises(MeasurementError):
+            chain_model.parse(text)
 
     def test_garbled_output_fails(self):
         with self.assertRaises(MeasurementError):
@@ -292,6 +333,45 @@ class ChainModel(unittest.TestCase):
         self.assertEqual(chain_model.pattern_errors(results["patterns"][-25.0]), 0)
         self.assertGreater(chain_model.pattern_errors(results["patterns"][-45.0]), 0)
 
+    def held_mv(self, amp_mv, junction_ln, ratio):
+        values = self.values
+        thermal = fit.thermal_voltage_mv(values["TEMPERATURE_C"])
+        detector = thermal * (junction_ln + values["RATIO_STEP_LN"] * (ratio - values["RATIO_NEUTRAL_CODE"]))
+        stage1 = (fit.tanh_stage(detector, values["STAGE1_GAIN"], values["STAGE1_LIMIT_MV"])
+                  + values["CHAIN_OFFSET_MV"] + values["DAC_STEP_MV"] * 0.5 + amp_mv)
+        return fit.tanh_stage(stage1, values["STAGE2_GAIN"], values["STAGE2_LIMIT_MV"])
+
+    def test_junction_and_ratio_add_as_vt_ln_and_the_amplifier_flat(self):
+        plan = self.folder / "hold.plan"
+        points = [(0.0, 0.0, 32), (0.0, 0.1, 32), (0.0, 0.0, 44), (0.0, -0.1, 24), (6.0, 0.0, 32)]
+        plan.write_text("".join(f"1 {amp} {junction} 32 {ratio}\n" for amp, junction, ratio in points))
+        holds = chain_model.parse(chain_model.run(self.binary, {"plan": plan}, self.folder / "hold.log"))["holds"]
+        self.assertEqual(len(holds), len(points))
+        for (amp, junction, ratio), record in zip(points, holds):
+            self.assertEqual((record["code"], record["ratio"]), (32.0, ratio))
+            self.assertAlmostEqual(record["vin_mv"], self.held_mv(amp, junction, ratio), delta=0.05)
+        # 0.1 ln at 27 C is 2.59 mV at the detector, about 28 mV at the slicer
+        self.assertGreater(holds[1]["vin_mv"] - holds[0]["vin_mv"], 20.0)
+
+    def test_both_searches_leave_half_a_ratio_step(self):
+        plan = self.folder / "calibrate.plan"
+        plan.write_text("0 9.0 0.0 0 0\n0 -20.0 0.15 0 0\n")
+        records = chain_model.parse(chain_model.run(self.binary, {"plan": plan, "level": 0},
+                                                    self.folder / "calibrate.log"))["calibrations"]
+        self.assertEqual(len(records), 2)
+        values = self.values
+        for record in records:
+            self.assertEqual((record["done"], record["tie"], record["round"], record["ratio_round"]), (1, 0, 0, 0))
+            ratio = record["ratio"]
+            self.assertTrue(0 < ratio < 63)
+            amp, junction = record["amp_offset_mv"], record["junction_offset_ln"]
+            step = (self.held_mv(amp - values["DAC_STEP_MV"] * 0.5 + values["DAC_STEP_MV"] * (record["code"] - 31.5),
+                                 junction, ratio + 0.5)
+                    - self.held_mv(amp - values["DAC_STEP_MV"] * 0.5 + values["DAC_STEP_MV"] * (record["code"] - 31.5),
+                                   junction, ratio - 0.5))
+            residual = record["vin_mv"] - values["SLICER_TRIP_MV"]
+            self.assertLessEqual(abs(residual), 0.5 * step * 1.01, f"residual {residual:.2f} mV, step {step:.2f} mV")
+
 
 class Reach(unittest.TestCase):
     def test_reach_follows_the_dac_through_stage_2(self):
@@ -302,6 +382,36 @@ class Reach(unittest.TestCase):
         values["CHAIN_OFFSET_MV"] = 20.0
         low, high = model_sweep.slicer_reach_mv(values)
         self.assertGreater(high, -low)
+
+
+class CalibrationSweep(unittest.TestCase):
+    VALUES = {"CHAIN_OFFSET_MV": 2.0, "DAC_STEP_MV": 4.0, "RATIO_STEP_LN": 0.013125, "RATIO_NEUTRAL_CODE": 32}
+
+    def test_grid_runs_a_fifth_past_both_reaches_against_them(self):
+        amps, junctions = model_sweep.offset_grid(self.VALUES)
+        self.assertEqual((len(amps), len(junctions)), (model_sweep.AMP_STEPS, model_sweep.JUNCTION_STEPS))
+        # code 63 meets -126 mV of amplifier offset less the chain's own
+        self.assertAlmostEqual(amps[0], -1.2 * 126.0 - 2.0)
+        self.assertAlmostEqual(amps[-1], 1.2 * 126.0 - 2.0)
+        # ratio 63 meets -31 steps of junction offset, ratio 0 meets +32
+        self.assertAlmostEqual(junctions[0], -1.2 * 31 * 0.013125)
+        self.assertAlmostEqual(junctions[-1], 1.2 * 32 * 0.013125)
+        self.assertEqual(amps, sorted(amps))
+        self.assertEqual(junctions, sorted(junctions))
+
+    def test_rows_become_csv_lines_and_a_missing_column_fails(self):
+        row = {"trim_corner": "slow_cold", "hold_corner": "slow_hot", "amp_offset_mv": -3.456,
+               "junction_offset_ln": 0.12345, "done": 1, "code": 30, "ratio": 21, "residual_mv": 1.234,
+               "residual_other_end_mv": -5.678, "in_range": 1}
+        lines = model_sweep.calibration_lines([row])
+        self.assertEqual(lines[0].split(","), list(model_sweep.CALIBRATION_COLUMNS))
+        self.assertEqual(lines[1], "slow_cold,slow_hot,-3.46,0.1235,1,30,21,1.23,-5.68,1")
+        del row["ratio"]
+        with self.assertRaises(KeyError):
+            model_sweep.calibration_lines([row])
+
+    def test_plan_lines_keep_whole_codes(self):
+        self.assertEqual(model_sweep.plan_text([(1, -3.5, 0.25, 30, 21)]), "1 -3.500000 0.250000 30 21\n")
 
 
 if __name__ == "__main__":

@@ -302,17 +302,17 @@ C {devices/lab_pin.sym} 1580 -200 0 1 {name=l218 sig_type=std_logic lab=sink_ref
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l220 sig_type=std_logic lab=vss}
 T {MPED: 110 uA pedestal sinks on both trim nodes. Their I R is flat, unlike the tail's, so the load drop gives unit headroom cold and keeps the stage 2 tail hot. L = 1u at about 0.3 V overdrive, because at L = 0.2u their mismatch was 18 mV of offset at the slicer and drifted 3 mV from 0 to 85 C} 1260 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MNG w=1.28u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X as=0.4352p ad=0.4352p ps=3.24u pd=3.24u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MNG w=10.24u l=1u ng=8 model=sg13_lv_nmos spiceprefix=X as=2.3296p ad=1.9456p ps=16.44u pd=13.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l221 sig_type=std_logic lab=gate_on}
 C {devices/lab_pin.sym} 1780 -200 0 1 {name=l222 sig_type=std_logic lab=sink_ref}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l223 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=MPG w=0.15u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=MPG w=1.2u l=0.13u ng=8 model=sg13_lv_pmos spiceprefix=X as=0.273p ad=0.228p ps=5.14u pd=4.24u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l225 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -200 0 1 {name=l226 sig_type=std_logic lab=gate_on}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l227 sig_type=std_logic lab=gate_on}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l228 sig_type=std_logic lab=vdd}
-T {MPG/MNG: gate_on is one Vsg of a switch-like diode at about ten times the switch density below vdd, which leaves 0.16 to 0.2 V across each unit at every corner. MNG at L = 1u to mirror MNR} 1760 -260 0 0 0.2 0.2 {}
+T {MPG/MNG: gate_on is one Vsg of a switch-like diode at about ten times the switch density below vdd, which leaves 0.16 to 0.2 V across each unit at every corner. MNG at L = 1u to mirror MNR. Eight fingers each (128 uA): a code change dumps the switch gates' charge into gate_on, and with one finger it took 40 ns to recover, past the 20 ns after which the slicer is sampled} 1760 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 -200 0 0 {name=CGON w=8u l=8u model=cap_cmim spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2200 -230 0 0 {name=l229 sig_type=std_logic lab=gate_on}
 C {devices/lab_pin.sym} 2200 -170 0 0 {name=l230 sig_type=std_logic lab=vss}

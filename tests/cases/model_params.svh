@@ -16,3 +16,6 @@ localparam real DAC_ROUND_MV = -2.31733;
 localparam real SLICER_TRIP_MV = -1.45016;
 localparam real SLICER_DELAY_PS = 250;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 2.4e+06;
+localparam real TEMPERATURE_C = 27;
+localparam real RATIO_STEP_LN = 0.013125;
+localparam real RATIO_NEUTRAL_CODE = 32;

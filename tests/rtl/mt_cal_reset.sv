@@ -11,8 +11,11 @@ module mt_cal_reset;
     logic [1:0] level;
     logic       mute;
     logic       done;
+    logic       tie;
     logic [5:0] code;
     logic       round;
+    logic [5:0] ratio;
+    logic       ratio_round;
 
     int unknown_outputs = 0;
     int wrong_reset_values = 0;
@@ -24,7 +27,7 @@ module mt_cal_reset;
 
     mt_cal dut (
         .clk, .rst_n, .bias_ok, .slicer, .level,
-        .mute, .done, .code, .round
+        .mute, .done, .tie, .code, .round, .ratio, .ratio_round
     );
 
     always begin
@@ -32,9 +35,11 @@ module mt_cal_reset;
         if (clock_running) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
     end
 
-    // Slicer from a fixed offset of 21.3 LSB, while the chain is biased
+    // Slicer from an amplifier offset of 21.3 LSB and, once tie is low, a junction
+    // offset of 40.6 ratio steps at 0.3 LSB a step, while the chain is biased
     logic slicer_from_code;
-    assign slicer_from_code = (real'(code) - (round ? 0.5 : 0.0)) > 21.3;
+    assign slicer_from_code = (real'(code) - (round ? 0.5 : 0.0) - 21.3
+                               + (tie === 1'b1 ? 0.0 : 0.3 * (real'(ratio) - (ratio_round ? 0.5 : 0.0) - 40.6))) > 0.0;
 
     // Output checks every nanosecond once reset has been asserted
     task automatic check_unknown(input logic [5:0] value, input string name);
@@ -58,13 +63,19 @@ module mt_cal_reset;
         forever begin
             check_unknown({5'b0, mute}, "mute");
             check_unknown({5'b0, done}, "done");
+            check_unknown({5'b0, tie}, "tie");
             check_unknown(code, "code");
             check_unknown({5'b0, round}, "round");
+            check_unknown(ratio, "ratio");
+            check_unknown({5'b0, ratio_round}, "ratio_round");
             if (in_reset) begin
                 check_reset_value(mute === 1'b1, "mute");
                 check_reset_value(done === 1'b0, "done");
                 check_reset_value(code === 6'b100000, "code");
                 check_reset_value(round === 1'b1, "round");
+                check_reset_value(tie === 1'b1, "tie");
+                check_reset_value(ratio === 6'b100000, "ratio");
+                check_reset_value(ratio_round === 1'b1, "ratio_round");
             end
             samples++;
             #1;
@@ -177,10 +188,27 @@ module mt_cal_reset;
         @(negedge clk) follow_chain(2'd0);
         run_to_done();
 
+        // Reset in the ratio search, with tie low and the ratio moving
+        phase = "calibration cut short in the ratio search";
+        assert_reset(5.0);
+        repeat (3) @(posedge clk);
+        release_reset();
+        follow_chain(2'd1);
+        repeat (30) @(posedge clk);
+        phase = "reset during the ratio search";
+        if (tie !== 1'b0 || done !== 1'b0) $fatal(1, "the ratio search is not under way after 30 cycles");
+        assert_reset(2.0);
+        repeat (4) @(posedge clk);
+
+        phase = "calibration after fifth release";
+        release_reset();
+        follow_chain(2'd1);
+        run_to_done();
+
         $display("samples = %0d", samples);
         $display("calibrations = %0d", calibrations);
         $display("wrong_reset_values = %0d", wrong_reset_values);
-        if (calibrations != 3) $fatal(1, "reset test incomplete: %0d of 3 calibrations ended", calibrations);
+        if (calibrations != 4) $fatal(1, "reset test incomplete: %0d of 4 calibrations ended", calibrations);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

@@ -1,6 +1,6 @@
 # mirrortrim
 
-mirrortrim is the receive back end of a short-range 60 GHz on-off-keying link on IHP SG13G2, at transistor level. It takes a matched 60 GHz carrier of -25 dBm behind the LNA and gives error-free 622 Mb/s CMOS data at 1.08 to 1.32 V and 0 to 85 C. The carrier is rectified in a biased npn13G2 base-emitter junction and compared with an identical unpumped replica, so the envelope leaves as a differential signal. Two resistively loaded NMOS pairs amplify it and a continuous-time limiting slicer turns it into CMOS levels. At power-up the calibration logic mutes the LNA, waits for the bias, trims the chain's offset with a 6-bit PMOS current-steering DAC in stage 1's loads, adds a threshold step and releases mute.
+mirrortrim is the receive back end of a short-range 60 GHz on-off-keying link on IHP SG13G2, at transistor level. It takes a matched 60 GHz carrier of -25 dBm behind the LNA and gives error-free 622 Mb/s CMOS data at 1.08 to 1.32 V and 0 to 85 C. The carrier is rectified in a biased npn13G2 base-emitter junction and compared with an identical unpumped replica, so the envelope leaves as a differential signal. Two resistively loaded NMOS pairs amplify it and a continuous-time limiting slicer turns it into CMOS levels. At power-up the calibration logic mutes the LNA, waits for the bias and runs two searches. The first trims the amplifier's offset with a 6-bit PMOS current-steering DAC in stage 1's loads while stage 1's inputs are tied to the replica. The second trims the junction pair's offset with a 6-bit code on the ratio of the replica's bias current to the pumped junction's, which follows the pair's mismatch over temperature. It then adds a threshold step and releases mute.
 
 ```
              mt_frontend (lumped, Q = 15)                 mt_core
@@ -8,8 +8,23 @@ mirrortrim is the receive back end of a short-range 60 GHz on-off-keying link on
  (50 ohm)                        |                         ^ trim_p/n                  |
           replica, terminated -> rf_n -- pi -> LPF -> bb_n |                           |
                                                         mt_dac <-- code[5:0], round    |
- mt_bias: beta multiplier, Vbe/R share, bias_ok        (mt_cal, 50 MHz) <-- slicer ----+
+ mt_bias: cascoded beta multiplier, Vbe/R share,      (mt_cal, 50 MHz) <-- slicer ----+
+          replica feed ratio <-- ratio[5:0], ratio_round; stage 1 input tie <-- tie
 ```
+
+## Pins
+
+| Pin of mirrortrim | Direction | Function |
+| --- | --- | --- |
+| rf_in | input | 60 GHz OOK carrier from the LNA, 50 ohm |
+| data | output | CMOS data, 1 for carrier; also the slicer input of mt_cal |
+| bias_ok | output | High once the reference and every output have settled |
+| code5 to code0, round | input | Trim DAC code and its rounding unit, from mt_cal |
+| tie | input | High ties stage 1's inputs to the replica's bb_n for the amplifier search |
+| ratio5 to ratio0, ratio_round | input | Replica feed ratio, (48 + code) / 73 of the pumped feed's current, and its half step, from mt_cal |
+| vdd, vss | supply | 1.08 to 1.32 V and ground |
+
+mt_cal holds mute and tie high from reset. After bias_ok it settles the chain for 2 cycles of its 50 MHz clock, searches the DAC code with the inputs tied (6 bits, 2 cycles a bit, rounding unit on), drops the rounding unit and tie, settles for 4 cycles, searches the ratio code (6 bits, 2 cycles a bit, ratio_round on), then drops ratio_round, applies the threshold step, raises done and lowers mute. From bias_ok to done takes 34 cycles; with bias_ok at its 200 ns limit the RTL test gives done 885 ns after reset release. The datasheet (doc/datasheet.rst) has every pin of both blocks and the timing table.
 
 ## Results
 
