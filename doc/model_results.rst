@@ -53,7 +53,11 @@ the carrier changes.
    E       = k2 P / (1 + P / Psat)
    env     rises toward E with tau_rise and falls toward E with tau_fall,
            never faster than the slew S
-   v1      = pole f1 of  L1 tanh(A1 env / L1) + Voff + Vstep (code - 31.5) + round Vround
+   VT      = k T / q at the corner's temperature
+   vj      = 0 while tie = 1, else
+             env + VT (dj + G_r ln((48 + ratio - ratio_round / 2) / (48 + r0)))
+   v1      = pole f1 of  L1 tanh(A1 vj / L1) + Voff + Vamp
+             + Vstep (code - 31.5) + round Vround
    vin_mv  = pole f2 of  L2 tanh(A2 v1 / L2)  +  extra_offset_mv
    slicer  while vin_mv - Vtrip has the sign opposite to the decision, the
            overdrive is integrated twice; the decision flips when the double
@@ -68,6 +72,20 @@ unit (half a step) toward trim_p. The rounding unit adds one unit on trim_n,
 so Vround is negative. Voff is the chain's offset at stage 1's output, with
 stage 2's input offset folded in, so that the model's slicer input at mid code
 equals the transistors'.
+
+The two offsets that calibration follows enter where the circuit has them. The
+junction pair's offset dj (ln of its area ratio) and the ratio trim add at the
+detector's output as VT times the ln of a current ratio, so both scale with
+absolute temperature; the amplifier's offset Vamp and the DAC step add at stage
+1's output and are flat. tie takes the junctions off stage 1's input, as the
+series switch and the shunt to bb_n do in mt_amp. r0 is the ratio code at which
+the replica runs at the pumped feed's current (the static code block's default,
+25). The replica feed in mt_bias runs at 48 + ratio units (47 fixed units, two
+half units and the code's binary groups) against the pumped feed's 73, so the
+ratio is linear in the code and its ln step runs from 1/48 at code 0 to 1/111
+at code 63, over ln(Ir / Ip) of -0.42 to +0.42; the ratio's rounding unit takes
+half a unit off the replica. G_r is the share of VT ln(Ir / Ip) that
+reaches bb_n - bb_p.
 
 Hand-over from the block runs
 -----------------------------
@@ -113,6 +131,9 @@ bench has at most three ngspice processes.
    * - Vstep, Vround
      - Static deck: trim_p - trim_n at codes 0 and 63 (Vstep is their
        difference over 63), and at mid code with the rounding unit on.
+   * - G_r
+     - Static deck: bb_n - bb_p at ratio codes 0 and 63 with the DAC at mid
+       code, divided by VT at the run's temperature and by ln(111 / 48).
    * - Voff
      - Static deck: trim_p - trim_n at mid code, less half a step and less
        stage 1's fitted output at the no-carrier bb level, plus stage 2's

@@ -75,12 +75,13 @@ module mt_chain (
         return DAC_STEP_MV * (real'(int'(setting)) - 31.5) + (rounding === 1'b1 ? DAC_ROUND_MV : 0.0);
     endfunction
 
-    // Junction pair and ratio trim at the detector's output; the ratio's rounding
-    // unit takes half a step off the replica's current
+    // Junction pair and ratio trim at the detector's output: the replica runs at
+    // base + code units against the pumped feed's base + neutral, and the ratio's
+    // rounding unit takes half a unit off the replica
     function automatic real junction_mv(real offset_ln, logic [5:0] setting, logic rounding);
-        real steps;
-        steps = real'(int'(setting)) - RATIO_NEUTRAL_CODE - (rounding === 1'b1 ? 0.5 : 0.0);
-        return THERMAL_MV * (offset_ln + RATIO_STEP_LN * steps);
+        real units;
+        units = RATIO_BASE_UNITS + real'(int'(setting)) - (rounding === 1'b1 ? 0.5 : 0.0);
+        return THERMAL_MV * (offset_ln + RATIO_GAIN * $ln(units / (RATIO_BASE_UNITS + RATIO_NEUTRAL_CODE)));
     endfunction
 
     initial begin

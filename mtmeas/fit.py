@@ -314,22 +314,28 @@ def thermal_voltage_mv(temperature_c):
     return BOLTZMANN_MV_PER_K * (temperature + 273.15)
 
 
-def ratio_step_ln(codes, baseband_mv, temperature_c):
-    """ln of the junctions' current ratio per code, from bb_n - bb_p at two or more ratio codes.
+def ratio_gain(codes, baseband_mv, temperature_c, base_units):
+    """Share of VT ln(Ir / Ip) that reaches bb_n - bb_p, from bb_n - bb_p at two or more ratio codes.
 
-    The trim shifts the pair's Vbe difference by VT ln(Ir / Ip), so the baseband
-    differential's slope over the code, divided by VT at the run's temperature,
-    is the ratio's step. A higher code must raise bb_n - bb_p.
+    The replica's current is base_units + code units against a pumped feed that
+    does not move with the code, so the trim shifts the pair's Vbe difference by
+    VT ln(base_units + code) plus a constant. The baseband differential's slope
+    against that ln, divided by VT at the run's temperature, is the gain (one for
+    a junction pair that takes all of it). A higher code must raise bb_n - bb_p.
     """
-    codes, values = _pairs("ratio step", codes, baseband_mv, 2)
+    codes, values = _pairs("ratio gain", codes, baseband_mv, 2)
+    base = _finite("ratio base units", [base_units], 1)[0]
     if len(set(codes)) < 2:
-        raise MeasurementError("ratio step: fewer than two distinct codes")
-    count = len(codes)
-    mean_code, mean_value = sum(codes) / count, sum(values) / count
-    slope = (sum((c - mean_code) * (v - mean_value) for c, v in zip(codes, values))
-             / sum((c - mean_code) ** 2 for c in codes))
+        raise MeasurementError("ratio gain: fewer than two distinct codes")
+    if base + min(codes) <= 0:
+        raise MeasurementError(f"ratio gain: {base:g} base units leave no replica current at code {min(codes):g}")
+    logs = [math.log(base + code) for code in codes]
+    count = len(logs)
+    mean_log, mean_value = sum(logs) / count, sum(values) / count
+    slope = (sum((x - mean_log) * (v - mean_value) for x, v in zip(logs, values))
+             / sum((x - mean_log) ** 2 for x in logs))
     if slope <= 0:
-        raise MeasurementError(f"ratio step: bb_n - bb_p moves {slope:.3g} mV a code, it must rise with the code")
+        raise MeasurementError(f"ratio gain: bb_n - bb_p moves {slope:.3g} mV per unit of ln, it must rise with the code")
     return slope / thermal_voltage_mv(temperature_c)
 
 

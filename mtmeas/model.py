@@ -18,6 +18,10 @@ from .waveform import MeasurementError, column, mean_between, read_table
 ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CARRIER_PERIOD = 1 / 60e9
+# The replica feed in mt_bias: 47 fixed units and two half units, then the ratio
+# code's binary groups, so the replica runs at 48 + code units, less a half unit
+# while the ratio's rounding unit is on
+RATIO_BASE_UNITS = 48
 
 # Carrier record timing, in ns: the -25 dBm burst keeps the swing testbench's 2 ns of
 # settling after each edge with windows of 0.5 ns (30 carrier periods), then -30 dBm
@@ -427,7 +431,7 @@ def static_fits(folder, log_text, vdd, top_envelope_mv, temperature_c):
 
     # The ratio trim moves the pair's Vbe difference, so it is read at the baseband
     ratio_ends = [1e3 * printed(log_text, f"ratio{code}_baseband") for code in (0, 63)]
-    ratio_step = fit.ratio_step_ln([0, 63], ratio_ends, temperature_c)
+    ratio_gain = fit.ratio_gain([0, 63], ratio_ends, temperature_c, RATIO_BASE_UNITS)
     return {
         "stage1": (gain1, limit1, offset1, rms1), "stage2": (gain2, limit2, offset2, rms2),
         "stage1_pole": stage1_pole / 1e6, "stage2_pole": stage2_pole / 1e6,
@@ -435,7 +439,7 @@ def static_fits(folder, log_text, vdd, top_envelope_mv, temperature_c):
         "trip_mv": trip_mv, "chain_offset_mv": chain_offset, "mid_out_mv": mid_out,
         "step_mv": step, "mid_error_mv": mid_stage1 - (code63 + code0) / 2 - step / 2,
         "round_mv": round32 - mid_stage1,
-        "ratio_step_ln": ratio_step, "temperature_c": temperature_c,
+        "ratio_gain": ratio_gain, "temperature_c": temperature_c,
     }
 
 
@@ -480,8 +484,8 @@ def parameters(carrier, static, slicer, neutral):
         "DAC_ROUND_MV": static["round_mv"],
         "SLICER_TRIP_MV": static["trip_mv"], "SLICER_DELAY_PS": slicer["delay_ps"],
         "SLICER_DOUBLE_INTEGRAL_MV_PS2": slicer["double_integral"],
-        "TEMPERATURE_C": static["temperature_c"], "RATIO_STEP_LN": static["ratio_step_ln"],
-        "RATIO_NEUTRAL_CODE": neutral,
+        "TEMPERATURE_C": static["temperature_c"], "RATIO_GAIN": static["ratio_gain"],
+        "RATIO_BASE_UNITS": RATIO_BASE_UNITS, "RATIO_NEUTRAL_CODE": neutral,
     }
 
 

@@ -1,6 +1,7 @@
 """Sensitivity and calibration sweeps of the chain model with the committed parameters."""
 
 import argparse
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -48,7 +49,8 @@ def offset_grid(values):
     A positive offset is met by a lower code or ratio, so each sweep runs from minus
     the top of the reach to minus its bottom."""
     amp_reach = values["DAC_STEP_MV"] * 31.5
-    low = [values["RATIO_STEP_LN"] * (code - values["RATIO_NEUTRAL_CODE"]) for code in (0, 63)]
+    base, neutral = values["RATIO_BASE_UNITS"], values["RATIO_NEUTRAL_CODE"]
+    low = [values["RATIO_GAIN"] * math.log((base + code) / (base + neutral)) for code in (0, 63)]
     amps = [-OFFSET_MARGIN * amp_reach - values["CHAIN_OFFSET_MV"]
             + 2 * OFFSET_MARGIN * amp_reach * index / (AMP_STEPS - 1) for index in range(AMP_STEPS)]
     junctions = [-OFFSET_MARGIN * low[1] + OFFSET_MARGIN * (low[1] - low[0]) * index / (JUNCTION_STEPS - 1)

@@ -209,34 +209,46 @@ class Figures(unittest.TestCase):
             fit.sensitivity({})
 
 
-class RatioStep(unittest.TestCase):
-    # VT at 0 C is 23.54 mV, so 0.013 ln a code moves bb_n - bb_p by 0.306 mV a code
-    def test_known_step_comes_back_at_its_temperature(self):
+class RatioGain(unittest.TestCase):
+    # VT at 0 C is 23.54 mV; the replica runs at 48 + code units
+    def test_known_gain_comes_back_at_its_temperature(self):
         thermal = fit.thermal_voltage_mv(0.0)
         self.assertAlmostEqual(thermal, 23.538, places=2)
-        self.assertAlmostEqual(fit.ratio_step_ln([0, 63], [0.0, 63 * 0.013 * thermal], 0.0), 0.013, places=9)
+        volts = [0.8 * thermal * math.log(48 / 73), 0.8 * thermal * math.log(111 / 73)]
+        self.assertAlmostEqual(fit.ratio_gain([0, 63], volts, 0.0, 48), 0.8, places=9)
 
-    def test_same_volts_hot_are_a_smaller_step(self):
-        volts = [0.0, 63 * 0.306]
-        cold = fit.ratio_step_ln([0, 63], volts, 0.0)
-        hot = fit.ratio_step_ln([0, 63], volts, 85.0)
+    def test_ln_of_units_and_not_a_line_in_the_code(self):
+        # three codes on the ln law give the gain exactly; a line through the ends would not
+        codes = [0, 25, 63]
+        volts = [0.8 * 25.0 * math.log((48 + code) / 73) for code in codes]
+        thermal_at = 25.0 / fit.BOLTZMANN_MV_PER_K - 273.15
+        self.assertAlmostEqual(fit.ratio_gain(codes, volts, thermal_at, 48), 0.8, places=9)
+        self.assertNotAlmostEqual(fit.ratio_gain(codes, volts, thermal_at, 24), 0.8, places=2)
+
+    def test_same_volts_hot_are_a_smaller_gain(self):
+        volts = [-10.0, 10.0]
+        cold = fit.ratio_gain([0, 63], volts, 0.0, 48)
+        hot = fit.ratio_gain([0, 63], volts, 85.0, 48)
         self.assertAlmostEqual(cold / hot, (85 + 273.15) / 273.15, places=9)
 
     def test_order_of_codes_does_not_matter(self):
-        self.assertAlmostEqual(fit.ratio_step_ln([63, 0], [19.0, 0.0], 27.0), fit.ratio_step_ln([0, 63], [0.0, 19.0], 27.0))
+        self.assertAlmostEqual(fit.ratio_gain([63, 0], [19.0, 0.0], 27.0, 48),
+                               fit.ratio_gain([0, 63], [0.0, 19.0], 27.0, 48))
 
     def test_falling_or_flat_baseband_fails(self):
         with self.assertRaises(MeasurementError):
-            fit.ratio_step_ln([0, 63], [19.0, 0.0], 27.0)
+            fit.ratio_gain([0, 63], [19.0, 0.0], 27.0, 48)
         with self.assertRaises(MeasurementError):
-            fit.ratio_step_ln([0, 63], [4.0, 4.0], 27.0)
+            fit.ratio_gain([0, 63], [4.0, 4.0], 27.0, 48)
 
     def test_one_code_or_garbled_input_fails(self):
-        for codes, values, temperature in (([32, 32], [0.0, 1.0], 27.0), ([0], [0.0], 27.0),
-                                           ([0, 63], [0.0, float("nan")], 27.0), ([0, 63], [0.0, 19.0], -300.0),
-                                           ([0, 63], [0.0, "19"], 27.0)):
+        for codes, values, temperature, base in (([32, 32], [0.0, 1.0], 27.0, 48), ([0], [0.0], 27.0, 48),
+                                                 ([0, 63], [0.0, float("nan")], 27.0, 48),
+                                                 ([0, 63], [0.0, 19.0], -300.0, 48),
+                                                 ([0, 63], [0.0, "19"], 27.0, 48), ([0, 63], [0.0, 19.0], 27.0, 0),
+                                                 ([0, 63], [0.0, 19.0], 27.0, float("nan"))):
             with self.assertRaises(MeasurementError):
-                fit.ratio_step_ln(codes, values, temperature)
+                fit.ratio_gain(codes, values, temperature, base)
 
 
 if __name__ == "__main__":

@@ -159,16 +159,16 @@ class StaticRun(unittest.TestCase):
         mid = 2.0 + 4.6 / 2
         log = {"mid_stage1": mid, "mid_out": stage2(mid), "mid_baseband": 0.0,
                "code0_stage1": mid - 32 * 4.6, "code63_stage1": mid + 31 * 4.6, "round32_stage1": mid - 2.3}
-        # ratio trim of 0.012 ln a code about code 32, at 85 C
+        # ratio trim with a gain of 0.9 on VT ln((48 + code) / 73), at 85 C
         thermal = 0.0861733 * (85 + 273.15)
-        log["ratio0_baseband"] = thermal * 0.012 * (0 - 32)
-        log["ratio63_baseband"] = thermal * 0.012 * (63 - 32)
+        log["ratio0_baseband"] = thermal * 0.9 * math.log(48 / 73)
+        log["ratio63_baseband"] = thermal * 0.9 * math.log(111 / 73)
         return "".join(f"{name} = {value / 1e3:.7e}\n" for name, value in log.items())
 
     def test_known_chain_comes_back(self):
         log = self.write()
         result = model.static_fits(self.folder, log, 1.2, top_envelope_mv=180.0, temperature_c=85.0)
-        self.assertAlmostEqual(result["ratio_step_ln"], 0.012, places=6)
+        self.assertAlmostEqual(result["ratio_gain"], 0.9, places=5)
         gain1, limit1, offset1, _ = result["stage1"]
         gain2, limit2, offset2, _ = result["stage2"]
         self.assertAlmostEqual(gain1, 3.0, places=2)
@@ -193,10 +193,11 @@ class StaticRun(unittest.TestCase):
     def test_parameters_carry_the_ratio_trim(self):
         static = model.static_fits(self.folder, self.write(), 1.2, top_envelope_mv=180.0, temperature_c=85.0)
         carrier = {"k2": 19000.0, "psat": 0.0125, "rise_ps": 90.0, "fall_ps": 100.0, "slew_mv_ps": 0.45}
-        values = model.parameters(carrier, static, {"delay_ps": 250.0, "double_integral": 2.4e6}, 32)
+        values = model.parameters(carrier, static, {"delay_ps": 250.0, "double_integral": 2.4e6}, 25)
         self.assertEqual(values["TEMPERATURE_C"], 85.0)
-        self.assertEqual(values["RATIO_NEUTRAL_CODE"], 32)
-        self.assertAlmostEqual(values["RATIO_STEP_LN"], 0.012, places=6)
+        self.assertEqual(values["RATIO_NEUTRAL_CODE"], 25)
+        self.assertEqual(values["RATIO_BASE_UNITS"], 48)
+        self.assertAlmostEqual(values["RATIO_GAIN"], 0.9, places=5)
 
     def test_ratio_trim_that_does_nothing_fails(self):
         log = self.write()
@@ -336,7 +337,8 @@ class ChainModel(unittest.TestCase):
     def held_mv(self, amp_mv, junction_ln, ratio):
         values = self.values
         thermal = fit.thermal_voltage_mv(values["TEMPERATURE_C"])
-        detector = thermal * (junction_ln + values["RATIO_STEP_LN"] * (ratio - values["RATIO_NEUTRAL_CODE"]))
+        base, neutral = values["RATIO_BASE_UNITS"], values["RATIO_NEUTRAL_CODE"]
+        detector = thermal * (junction_ln + values["RATIO_GAIN"] * math.log((base + ratio) / (base + neutral)))
         stage1 = (fit.tanh_stage(detector, values["STAGE1_GAIN"], values["STAGE1_LIMIT_MV"])
                   + values["CHAIN_OFFSET_MV"] + values["DAC_STEP_MV"] * 0.5 + amp_mv)
         return fit.tanh_stage(stage1, values["STAGE2_GAIN"], values["STAGE2_LIMIT_MV"])
@@ -385,7 +387,8 @@ class Reach(unittest.TestCase):
 
 
 class CalibrationSweep(unittest.TestCase):
-    VALUES = {"CHAIN_OFFSET_MV": 2.0, "DAC_STEP_MV": 4.0, "RATIO_STEP_LN": 0.013125, "RATIO_NEUTRAL_CODE": 32}
+    VALUES = {"CHAIN_OFFSET_MV": 2.0, "DAC_STEP_MV": 4.0, "RATIO_GAIN": 0.9, "RATIO_BASE_UNITS": 48,
+              "RATIO_NEUTRAL_CODE": 25}
 
     def test_grid_runs_a_fifth_past_both_reaches_against_them(self):
         amps, junctions = model_sweep.offset_grid(self.VALUES)
@@ -393,9 +396,9 @@ class CalibrationSweep(unittest.TestCase):
         # code 63 meets -126 mV of amplifier offset less the chain's own
         self.assertAlmostEqual(amps[0], -1.2 * 126.0 - 2.0)
         self.assertAlmostEqual(amps[-1], 1.2 * 126.0 - 2.0)
-        # ratio 63 meets -31 steps of junction offset, ratio 0 meets +32
-        self.assertAlmostEqual(junctions[0], -1.2 * 31 * 0.013125)
-        self.assertAlmostEqual(junctions[-1], 1.2 * 32 * 0.013125)
+        # ratio 63 meets -0.9 ln(111 / 73) of junction offset, ratio 0 meets -0.9 ln(48 / 73)
+        self.assertAlmostEqual(junctions[0], -1.2 * 0.9 * math.log(111 / 73))
+        self.assertAlmostEqual(junctions[-1], -1.2 * 0.9 * math.log(48 / 73))
         self.assertEqual(amps, sorted(amps))
         self.assertEqual(junctions, sorted(junctions))
 

@@ -250,18 +250,36 @@ class Sensitivity(unittest.TestCase):
 
 
 class Calibration(unittest.TestCase):
-    def test_worst_residual_in_both_orders(self):
+    def test_worst_residual_at_the_other_end_in_both_orders(self):
         records = readers.calibration_table(CASES / "plots_calibration.csv")
-        self.assertEqual(readers.worst_residual(records), ("slow_hot", -110.0, -8.5))
-        self.assertEqual(readers.worst_residual(list(reversed(records))), ("slow_hot", -110.0, -8.5))
+        worst = ("slow_cold", "slow_hot", 0.0, -0.2, -9.5)
+        self.assertEqual(readers.worst_residual(records), worst)
+        self.assertEqual(readers.worst_residual(list(reversed(records))), worst)
+
+    def test_worst_residual_at_its_own_end_in_both_orders(self):
+        records = readers.calibration_table(CASES / "plots_calibration.csv")
+        worst = ("slow_hot", "slow_cold", -110.0, -0.1, -4.5)
+        self.assertEqual(readers.worst_residual(records, "residual_mv"), worst)
+        self.assertEqual(readers.worst_residual(list(reversed(records)), "residual_mv"), worst)
+
+    def test_unknown_residual_column_fails(self):
+        records = readers.calibration_table(CASES / "plots_calibration.csv")
+        with self.assertRaises(MeasurementError):
+            readers.worst_residual(records, "residual")
 
     def test_out_of_range_case_is_read_but_not_judged(self):
         records = readers.calibration_table(CASES / "plots_calibration.csv")
         self.assertEqual([r["in_range"] for r in records].count(False), 1)
+        self.assertEqual(records[2]["code"], 0)
+        self.assertEqual(records[3]["ratio"], 5)
 
     def test_garbled_flag_fails(self):
         with self.assertRaises(MeasurementError):
             readers.calibration_table(CASES / "plots_calibration_garbled.csv")
+
+    def test_one_search_table_fails(self):
+        with self.assertRaises(MeasurementError):
+            readers.calibration_table(CASES / "plots_sensitivity.csv")
 
     def test_missing_table_fails(self):
         with self.assertRaises(MeasurementError):

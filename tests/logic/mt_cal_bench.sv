@@ -426,7 +426,7 @@ module mt_cal_bench;
         stage1_mv = stage1_at_trip() - CHAIN_OFFSET_MV - amp_for(amp_position)
                     - DAC_STEP_MV * (real'(code_for(amp_position)) - 31.5);
         return STAGE1_LIMIT_MV / STAGE1_GAIN * $atanh(stage1_mv / STAGE1_LIMIT_MV) / THERMAL_MV
-               - RATIO_STEP_LN * (ratio_position - RATIO_NEUTRAL_CODE);
+               - RATIO_GAIN * $ln((RATIO_BASE_UNITS + ratio_position) / (RATIO_BASE_UNITS + RATIO_NEUTRAL_CODE));
     endfunction
 
     // Keeps a swept position a tenth of a step from a tie between two codes

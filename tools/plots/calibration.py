@@ -1,4 +1,5 @@
-"""Residual offset after calibration against the offset before it, from the model."""
+"""Residual offset after calibration, at the corner of the trim and held at the other end of 0 to 85 C,
+against the amplifier's offset, from the model."""
 
 import argparse
 
@@ -13,26 +14,28 @@ def main():
     args = parser.parse_args()
 
     records = readers.calibration_table(args.table)
-    fig, axes = common.figure(6.4, 3.4)
-    for corner in dict.fromkeys(r["corner"] for r in records):
-        colour = common.COLOURS.get(corner)
-        inside = [r for r in records if r["corner"] == corner and r["in_range"]]
-        outside = [r for r in records if r["corner"] == corner and not r["in_range"]]
-        axes.plot([r["offset_mv"] for r in inside], [r["residual_mv"] for r in inside], "o", ms=3,
-                  color=colour, label=corner)
-        axes.plot([r["offset_mv"] for r in outside], [r["residual_mv"] for r in outside], "x", ms=4, color=colour)
-    axes.plot([], [], "x", color="black", label="out of range")
-    for bar in (-args.limit_mv, args.limit_mv):
-        axes.axhline(bar, color="black", lw=0.8, ls="--")
-
-    # Out-of-range cases run far off the scale, so the view stops at three times the limit
-    axes.set_ylim(-3 * args.limit_mv, 3 * args.limit_mv)
-    corner, offset, residual = readers.worst_residual(records)
-    print(f"worst_residual_mv = {residual:.2f} at {corner}, offset {offset:g} mV")
+    pairs = list(dict.fromkeys((r["trim_corner"], r["hold_corner"]) for r in records))
+    fig, panels = common.figure(6.4, 3.4, columns=len(pairs))
+    panels = panels if len(pairs) > 1 else [panels]
+    for axes, (trim, hold) in zip(panels, pairs):
+        inside = [r for r in records if (r["trim_corner"], r["hold_corner"]) == (trim, hold) and r["in_range"]]
+        outside = sum(1 for r in records if (r["trim_corner"], r["hold_corner"]) == (trim, hold) and not r["in_range"])
+        axes.plot([r["amp_offset_mv"] for r in inside], [r["residual_mv"] for r in inside], "o", ms=3,
+                  mfc="none", color=common.COLOURS.get(trim), label=f"at {trim}")
+        axes.plot([r["amp_offset_mv"] for r in inside], [r["residual_other_end_mv"] for r in inside], "^", ms=3,
+                  color=common.COLOURS.get(hold), label=f"held at {hold}")
+        for bar in (-args.limit_mv, args.limit_mv):
+            axes.axhline(bar, color="black", lw=0.8, ls="--")
+        axes.set_ylim(-1.5 * args.limit_mv, 1.5 * args.limit_mv)
+        axes.set_title(f"trimmed at {trim}: {len(inside)} in range, {outside} not", fontsize=8)
+        axes.set_xlabel("amplifier offset (mV, stage 1 output)")
+        axes.legend(fontsize=7, loc="lower left")
+        for column in ("residual_mv", "residual_other_end_mv"):
+            _, _, amp, junction, residual = readers.worst_residual(
+                [r for r in records if (r["trim_corner"], r["hold_corner"]) == (trim, hold)], column)
+            print(f"{trim} to {hold}: worst {column} = {residual:.2f} mV at amp {amp:g} mV, junction {junction:g}")
+    panels[0].set_ylabel("residual at the slicer (mV)")
     print(f"table: {readers.origin(args.table) or 'no generated line'}")
-    axes.set_xlabel("offset before calibration (mV)")
-    axes.set_ylabel("residual after calibration (mV)")
-    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     common.save(fig, args.out)
 
 

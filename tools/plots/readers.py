@@ -220,7 +220,8 @@ def current_for_pole(table, pole_ghz):
 # Tables that the model's make targets write
 
 SENSITIVITY_COLUMNS = ["corner", "level", "pin_dbm", "bit_errors", "swing_mv"]
-CALIBRATION_COLUMNS = ["corner", "offset_mv", "code", "residual_mv", "in_range"]
+CALIBRATION_COLUMNS = ["trim_corner", "hold_corner", "amp_offset_mv", "junction_offset_ln", "done", "code", "ratio",
+                       "residual_mv", "residual_other_end_mv", "in_range"]
 
 
 def _csv_rows(path, columns):
@@ -314,33 +315,35 @@ def worst_floor(records, level):
 
 
 def calibration_table(path):
-    """Records of the model's calibration over swept offsets."""
+    """Records of the model's calibration over swept offsets, trimmed at one corner and held at another."""
     path, rows = _csv_rows(path, CALIBRATION_COLUMNS)
-    flags = {"1": True, "true": True, "yes": True, "0": False, "false": False, "no": False}
+    flags = {"1": True, "0": False}
     records = []
     for number, row in rows:
-        if not row["corner"]:
-            raise MeasurementError(f"{path}:{number}: no corner")
-        flag = row["in_range"].lower()
-        if flag not in flags:
-            raise MeasurementError(f"{path}:{number}: in_range '{row['in_range']}' is not 1 or 0")
-        code = _number(path, number, row, "code", whole=True)
-        if code not in range(64):
-            raise MeasurementError(f"{path}:{number}: code {code} is not 0 to 63")
-        records.append({
-            "corner": row["corner"],
-            "offset_mv": _number(path, number, row, "offset_mv"),
-            "code": code,
-            "residual_mv": _number(path, number, row, "residual_mv"),
-            "in_range": flags[flag],
-        })
+        if not row["trim_corner"] or not row["hold_corner"]:
+            raise MeasurementError(f"{path}:{number}: no trim or hold corner")
+        record = {"trim_corner": row["trim_corner"], "hold_corner": row["hold_corner"]}
+        for name in ("done", "in_range"):
+            if row[name] not in flags:
+                raise MeasurementError(f"{path}:{number}: {name} '{row[name]}' is not 1 or 0")
+            record[name] = flags[row[name]]
+        for name in ("code", "ratio"):
+            record[name] = _number(path, number, row, name, whole=True)
+            if record[name] not in range(64):
+                raise MeasurementError(f"{path}:{number}: {name} {record[name]} is not 0 to 63")
+        for name in ("amp_offset_mv", "junction_offset_ln", "residual_mv", "residual_other_end_mv"):
+            record[name] = _number(path, number, row, name)
+        records.append(record)
     return records
 
 
-def worst_residual(records):
-    """(corner, offset_mv, residual_mv) of the in-range case with the largest residual magnitude."""
+def worst_residual(records, column="residual_other_end_mv"):
+    """(trim corner, hold corner, amp offset, junction offset, residual) of the in-range case with the
+    largest residual magnitude in column; a calibration that never raised done counts as in range."""
+    if column not in ("residual_mv", "residual_other_end_mv"):
+        raise MeasurementError(f"no residual column {column}")
     inside = [r for r in records if r["in_range"]]
     if not inside:
         raise MeasurementError("no offset within the trim range")
-    worst = max(inside, key=lambda r: abs(r["residual_mv"]))
-    return worst["corner"], worst["offset_mv"], worst["residual_mv"]
+    worst = max(inside, key=lambda r: abs(r[column]))
+    return worst["trim_corner"], worst["hold_corner"], worst["amp_offset_mv"], worst["junction_offset_ln"], worst[column]
