@@ -17,5 +17,6 @@ localparam real SLICER_TRIP_MV = -1.78922;
 localparam real SLICER_DELAY_PS = 234.202;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 1.53793e+06;
 localparam real TEMPERATURE_C = 0;
-localparam real RATIO_STEP_LN = 0.0141103;
+localparam real RATIO_GAIN = 1.06038;
+localparam real RATIO_BASE_UNITS = 48;
 localparam real RATIO_NEUTRAL_CODE = 25;

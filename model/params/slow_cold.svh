@@ -17,5 +17,6 @@ localparam real SLICER_TRIP_MV = 4.42125;
 localparam real SLICER_DELAY_PS = 195.507;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 4.82867e+06;
 localparam real TEMPERATURE_C = 0;
-localparam real RATIO_STEP_LN = 0.0140902;
+localparam real RATIO_GAIN = 1.05887;
+localparam real RATIO_BASE_UNITS = 48;
 localparam real RATIO_NEUTRAL_CODE = 25;

@@ -17,5 +17,6 @@ localparam real SLICER_TRIP_MV = 5.93776;
 localparam real SLICER_DELAY_PS = 236.402;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 5.73004e+06;
 localparam real TEMPERATURE_C = 85;
-localparam real RATIO_STEP_LN = 0.0143553;
+localparam real RATIO_GAIN = 1.07879;
+localparam real RATIO_BASE_UNITS = 48;
 localparam real RATIO_NEUTRAL_CODE = 25;

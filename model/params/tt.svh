@@ -17,5 +17,6 @@ localparam real SLICER_TRIP_MV = 1.20651;
 localparam real SLICER_DELAY_PS = 256.507;
 localparam real SLICER_DOUBLE_INTEGRAL_MV_PS2 = 2.32852e+06;
 localparam real TEMPERATURE_C = 27;
-localparam real RATIO_STEP_LN = 0.0142502;
+localparam real RATIO_GAIN = 1.0709;
+localparam real RATIO_BASE_UNITS = 48;
 localparam real RATIO_NEUTRAL_CODE = 25;
