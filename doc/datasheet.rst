@@ -424,21 +424,24 @@ in the caption.
    Slicer-input swing (left) and bit errors in 32 PRBS7 bits (right) against
    input power at the default threshold (level 3), from the real-number model
    with its parameters fitted at each corner. The model receives without error
-   from -33 dBm (tt and fast_cold), -32 dBm (slow_cold) and -30 dBm
+   from -33 dBm (tt and fast_cold), -31 dBm (slow_cold) and -30 dBm
    (slow_hot) up to -15 dBm. doc/sensitivity.csv, written by ``make
    sensitivity`` (``python3 -m mtmeas.model_sweep sensitivity``) with the
-   parameters of commit 66d7932, drawn by tools/plots/sensitivity.py.
+   parameters of commit 9a4732f, drawn by tools/plots/sensitivity.py.
 
 .. figure:: calibration.png
 
-   Residual offset at the slicer input after calibration at level 0 against
-   the offset before it, 61 offsets a corner reaching a fifth past each end of
-   the DAC's span, from the model. Crosses are searches that end at code 0 or
-   63, and the view stops at three times the 12 mV limit (dashed). The worst
-   residual within the span is 7.28 mV, at fast_cold, whose LSB is the
-   largest. doc/calibration.csv, written by ``make calibration`` (``python3 -m
-   mtmeas.model_sweep calibration``) with the parameters of commit 66d7932,
-   drawn by tools/plots/calibration.py.
+   Residual offset at the slicer input after both searches at level 0 against
+   the amplifier's offset at stage 1's output, from the model: trimmed at one
+   end of 0 to 85 C (circles) and held with both codes at the other
+   (triangles), over 13 amplifier and 13 junction offsets within both
+   searches' reach. The dashed lines are the 12 mV limit. Where trimmed the
+   residual stays within 3.2 mV. Held at the other end it grows with the
+   amplifier offset, because the DAC step is 2% larger hot, and one point of
+   173 misses, -12.90 mV with 96.6 mV of amplifier offset and a junction
+   offset near the end of the ratio's reach. doc/calibration.csv, written by
+   ``make calibration`` (``python3 -m mtmeas.model_sweep calibration``) with
+   the parameters of commit 9a4732f, drawn by tools/plots/calibration.py.
 
 .. figure:: mt_core.png
 

@@ -177,7 +177,7 @@ Parameters at each corner
 
 These come from ``make model-params``, which runs ``signoff sim
 signoff/mirrortrim.toml model --corner CORNER`` at each corner (the parameters
-committed at 66d7932).
+committed at 9a4732f).
 
 .. list-table::
    :header-rows: 1
@@ -188,79 +188,89 @@ committed at 66d7932).
      - slow_hot
      - fast_cold
    * - k2 (mV/uW)
-     - 19.30
-     - 15.52
-     - 11.34
-     - 19.58
+     - 18.87
+     - 14.97
+     - 10.63
+     - 18.80
    * - Psat (uW)
-     - 12.17
-     - 13.60
-     - 21.13
-     - 9.72
+     - 12.05
+     - 15.47
+     - 26.41
+     - 9.93
    * - bb_n - bb_p at -30 / -25 / -20 dBm (mV)
-     - 18.2 / 47.0 / 107.0
-     - 14.7 / 38.8 / 90.2
-     - 10.9 / 30.8 / 77.3
-     - 18.2 / 45.0 / 97.9
+     - 17.7 / 46.0 / 104.1
+     - 14.1 / 39.3 / 91.0
+     - 10.2 / 30.2 / 77.0
+     - 17.6 / 43.2 / 95.2
    * - tau_rise / tau_fall (ps)
-     - 92 / 101
-     - 101 / 127
-     - 97 / 109
-     - 62 / 84
+     - 113 / 132
+     - 144 / 161
+     - 135 / 137
+     - 82 / 115
    * - S (mV/ps)
-     - 0.425
-     - 0.295
-     - 0.350
-     - 0.476
+     - 0.478
+     - 0.374
+     - 0.456
+     - 0.465
    * - A1, L1 (mV)
-     - 3.03, 686
-     - 2.77, 495
-     - 2.82, 644
-     - 3.25, 761
+     - 3.09, 712
+     - 2.88, 526
+     - 3.04, 706
+     - 3.15, 717
    * - f1 (MHz)
-     - 1204
-     - 903
-     - 1087
-     - 1378
+     - 1132
+     - 931
+     - 1058
+     - 1226
    * - A2, L2 (mV)
-     - 3.62, 852
-     - 3.36, 622
-     - 3.36, 906
-     - 3.80, 899
+     - 3.67, 874
+     - 3.48, 656
+     - 3.43, 966
+     - 3.69, 880
    * - f2 (MHz)
-     - 2323
-     - 2009
-     - 2089
+     - 2322
+     - 2007
+     - 2034
      - 2579
    * - Stage 1, stage 2 fit error (mV rms)
-     - 0.50, 9.7
-     - 0.41, 7.4
-     - 0.10, 5.5
-     - 0.24, 6.3
+     - 0.41, 9.5
+     - 0.55, 8.1
+     - 0.13, 7.7
+     - 0.20, 6.4
    * - Voff (mV)
-     - 0.65
-     - 0.50
-     - 0.45
+     - 0.63
+     - 0.56
+     - 0.68
      - 0.41
    * - Vstep, Vround (mV)
-     - 3.882, -1.937
-     - 3.719, -1.859
-     - 3.704, -1.846
-     - 4.056, -2.031
+     - 4.002, -1.997
+     - 3.857, -1.925
+     - 3.933, -1.957
+     - 4.115, -2.063
    * - Vtrip (mV)
-     - 1.03
-     - 5.39
-     - 6.80
-     - -0.54
+     - 1.21
+     - 4.42
+     - 5.94
+     - -1.79
    * - Tdelay (ps), Q (mV ps2)
      - 257, 2.33e+06
      - 196, 4.83e+06
      - 236, 5.73e+06
      - 234, 1.54e+06
+   * - G_r
+     - 1.071
+     - 1.059
+     - 1.079
+     - 1.060
+   * - Code, ratio held by mt_cal in the model, level 3
+     - 25, 26
+     - 26, 24
+     - 26, 24
+     - 25, 26
 
 The detector bench, with a stand-in for stage 1's input, gave 46.8 mV at tt and
-28.4 mV at slow_hot at -25 dBm. In the whole chain the envelope is 47.0 and
-30.8 mV, so the stand-in was close.
+28.4 mV at slow_hot at -25 dBm in an earlier run. In the whole chain the
+envelope is now 46.0 and 30.2 mV.
 
 Agreement with the transistors
 ------------------------------
@@ -274,50 +284,46 @@ Agreement with the transistors
      - slow_hot
      - fast_cold
    * - Transistors' swing at -25 dBm (mV)
-     - 451.8
-     - 315.9
-     - 276.6
-     - 488.5
+     - 455.4
+     - 338.2
+     - 296.9
+     - 444.6
    * - Model's swing at -25 dBm (mV)
-     - 463.4
-     - 325.6
-     - 283.3
-     - 500.3
+     - 469.3
+     - 345.7
+     - 300.2
+     - 461.9
    * - swing_error_pct
-     - 2.57
-     - 3.05
-     - 2.44
-     - 2.41
+     - 3.04
+     - 2.19
+     - 1.10
+     - 3.88
    * - sensitivity_dbm (level 3)
      - -33
-     - -32
+     - -31
      - -30
      - -33
    * - Envelope-to-slicer bandwidth of the transistors, static deck (MHz)
-     - 787
-     - 612
-     - 695
-     - 908
-   * - Code held by mt_cal in the model, level 3
-     - 25
-     - 26
-     - 26
-     - 25
+     - 769
+     - 636
+     - 734
+     - 837
    * - CPU seconds of the bench command, ngspice and Verilator included
-     - 168
-     - 184
-     - 210
-     - 182
+     - 582
+     - 543
+     - 482
+     - 631
 
 The model_agreement row holds the model's swing within 10% of the transistors'
 at every corner, and the model_sensitivity row holds the model error-free from
 -25 dBm up to -15 dBm at the default threshold. Both are met at every corner.
-The bench stays under 4 CPU minutes at every corner because the carrier
-record, which takes about nine tenths of its time, is only 8.6 ns long, and it
-takes under 2 minutes of wall time because the record's two decks run side by
-side. Run as one deck, the record gave the same fits within 0.3% (tt and
-slow_hot, ``signoff sim signoff/mirrortrim.toml model --corner tt,slow_hot``:
-swing_error_pct 2.576 and 2.443 against 2.572 and 2.439).
+The bench took 482 to 631 CPU seconds a corner and 4 to 6 minutes of wall time
+in these runs, and the carrier record's two decks, which run side by side,
+take nearly all of it (about 2.5 and 4 minutes of wall time at tt). The record
+is only 8.6 ns long. Run as one deck, the record gave the same fits within
+0.3% (tt and slow_hot, ``signoff sim signoff/mirrortrim.toml model --corner
+tt,slow_hot`` on an earlier core: swing_error_pct 2.576 and 2.443 against
+2.572 and 2.439).
 
 Sensitivity sweep
 -----------------
@@ -327,7 +333,7 @@ level, rtl/mt_cal.sv calibrates the model, and the model then receives 32
 PRBS7 bits at each level from -35 to -15 dBm. Each cell gives the lowest level
 in dBm from which the model is error-free up to -15 dBm ("none" where it loses
 bits at -15 dBm), then the bits lost at -25 and at -15 dBm. The table is from
-``make sensitivity`` at commit 66d7932 with the parameters above.
+``make sensitivity`` at commit 9a4732f with the parameters above.
 
 .. list-table::
    :header-rows: 1
@@ -340,8 +346,8 @@ bits at -15 dBm), then the bits lost at -25 and at -15 dBm. The table is from
    * - 0 LSB (0)
      - none; 5 / 5
      - none; 19 / 19
-     - none; 19 / 19
-     - none; 0 / 5
+     - none; 9 / 9
+     - none; 9 / 9
    * - 2 LSB (1)
      - -35; 0 / 0
      - none; 0 / 5
@@ -354,7 +360,7 @@ bits at -15 dBm), then the bits lost at -25 and at -15 dBm. The table is from
      - -35; 0 / 0
    * - 6 LSB (3, default)
      - -33; 0 / 0
-     - -32; 0 / 0
+     - -31; 0 / 0
      - -30; 0 / 0
      - -33; 0 / 0
 
@@ -364,58 +370,54 @@ a run of ones at -15 dBm at the slow corners (5 bits at slow_cold, 1 at
 slow_hot), and at level 0 the decision sits on the no-carrier level, so the
 zeros are decided by the calibration residual alone and bits are lost at most
 levels. At level 3, the default, the model is error-free from -30 dBm up at
-slow_hot, from -32 dBm up at slow_cold and from -33 dBm up at tt and fast_cold. The default threshold is set
+slow_hot, from -31 dBm up at slow_cold and from -33 dBm up at tt and fast_cold. The default threshold is set
 on the transistors, which need more than the model at -15 dBm (next section),
 so it stays at level 3.
 
 Calibration over swept offsets
 ------------------------------
 
-``make calibration`` writes doc/calibration.csv. At each corner the model is
-calibrated by rtl/mt_cal.sv at level 0 with extra_offset_mv swept in 61 steps
-over the DAC's reach at the slicer input and a fifth beyond it at each end. The
-residual is the decision offset at the held code (vin_mv less Vtrip), and a
-search that ends at code 0 or 63 is out of range. The table is from
-``make calibration`` at commit 66d7932.
+``make calibration`` writes doc/calibration.csv. The model is calibrated by
+rtl/mt_cal.sv at level 0 at one end of 0 to 85 C, and the two codes it holds
+are then applied at the other end with the same offsets, in both directions
+(slow_cold to slow_hot and back). The offsets form a grid of 13 amplifier
+offsets at stage 1's output and 13 junction offsets (ln of the pair's area
+ratio), each reaching a fifth past its search's reach on both sides. The
+residual is the decision offset at the held codes (vin_mv less Vtrip). A point
+whose DAC code or ratio code ends at 0 or 63 is out of range. The table is from
+``make calibration`` at commit 9a4732f.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Offsets in range (mV)
-     - Codes held
-     - Worst residual in range (mV)
-     - Out of range
-   * - tt
-     - -392 to 388
-     - 2 to 62
-     - -6.72
-     - 12 of 61
-   * - slow_cold
-     - -336 to 347
-     - 1 to 62
-     - 6.00
-     - 11 of 61
-   * - slow_hot
-     - -356 to 368
-     - 1 to 62
-     - 6.03
-     - 11 of 61
-   * - fast_cold
-     - -427 to 424
-     - 1 to 61
-     - 7.28
-     - 12 of 61
+   * - Trimmed at, held at
+     - In range
+     - Amplifier offsets in range (mV)
+     - Worst residual where trimmed (mV)
+     - Worst residual at the other end (mV)
+   * - slow_cold, slow_hot
+     - 87 of 169
+     - -97.8 to 96.6
+     - 2.16
+     - -12.90
+   * - slow_hot, slow_cold
+     - 86 of 169
+     - -99.8 to 98.4
+     - 3.20
+     - 11.89
 
-Inside the range the residual stays within half an LSB at the slicer input at
-every corner (about 7.0 mV at tt, where a step of 3.88 mV at stage 1's output
-meets stage 2's gain of 3.6), so the search and the rounding unit hold their
-residual in the model. The range follows the DAC span that the dac bench
-measures on transistors (394.0, 340.9, 359.8 and 433.3 mV on the smaller side
-at tt, slow_cold, slow_hot and fast_cold, CI run of commit cc5c2d0) within the
-sweep's step of 14 to 18 mV. The largest residual, 7.28 mV at fast_cold,
-comes from that corner's larger step (4.06 mV at stage 1's output, half an LSB
-of about 7.7 mV at the slicer input).
+Every junction offset of the grid inside the ratio's reach (-0.44 to +0.45)
+is in range, and the codes held run from 7 to 57 and the ratios from 1 to 62.
+Where it was trimmed, the residual stays within 3.2 mV. At the other end it
+grows with the amplifier offset, because the DAC step at stage 1's output is
+2% larger at slow_hot (3.933 mV) than at slow_cold (3.857 mV), so a code 25
+steps from mid code moves by about 1.9 mV at stage 1's output, or 6.5 mV at
+the slicer input. One point of the 173 in range misses 12 mV at the other
+end: -12.90 mV, trimmed at slow_cold with an amplifier offset of 96.6 mV and a
+junction offset of 0.355 (codes 7 and 3), both near the ends of their
+searches' reach. With the amplifier offset within 60 mV the worst residual at
+the other end is 8.95 mV. The trim rows measure the same thing on
+transistors over 40 mismatch samples.
 
 Where the model and the transistors disagree
 --------------------------------------------
