@@ -71,11 +71,14 @@ rtl-test: | build
 	grep -q '^failures = 0$$' build/rtl/mt_cal_test.log
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with every failure on signoff/pending.
-# The crossings run beside the receive chain, whose last runs would otherwise
-# leave cores idle, and each prints its report when it ends. signoff runs
-# without MAKEFLAGS, because the OpenROAD flow is a make run of its own, and it
-# failed when it joined the job server of this make.
+# The crossings run beside the receive chain, and each prints its report when it
+# ends. signoff runs without MAKEFLAGS, because the OpenROAD flow is a make run
+# of its own, and it failed when it joined the job server of this make.
 SIGNOFF = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff
+# The crossings take two cores beside the receive chain's eight. With eight
+# each, 16 runs shared the eight cores, each took twice its CPU time in wall
+# time, and the four links at -25 dBm were stopped at their 20-minute limit.
+CROSSINGS_CORES = 2
 
 signoff: all
 	@echo "Pending items (signoff/pending):"
@@ -83,8 +86,11 @@ signoff: all
 	$(SIGNOFF) run signoff/mt_core.toml
 	$(MAKE) --no-print-directory --output-sync=target -j2 signoff-crossings signoff-mirrortrim
 
-signoff-crossings signoff-mirrortrim: signoff-%:
-	$(SIGNOFF) run signoff/$*.toml
+signoff-mirrortrim:
+	$(SIGNOFF) run signoff/mirrortrim.toml
+
+signoff-crossings:
+	$(SIGNOFF) run -j $(CROSSINGS_CORES) signoff/crossings.toml
 
 # Offset drift from 0 to 85 C of each mismatch group, one kit sigma each, at mid code
 drift: netlists

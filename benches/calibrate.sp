@@ -5,7 +5,9 @@ mirrortrim calibrate: power-up and trim with the carrier off
 .include $ROOT/benches/logic_harness.spice
 
 .param ramp = 10n
-.param tstop = 1.3u
+* done may come 1000 ns after reset release at the latest, and idle power is
+* averaged over the 100 ns after that, so the run ends at 1.1 us.
+.param tstop = 1.1u
 .param level_strap = 3
 
 .include $ROOT/benches/power_up.spice
@@ -35,7 +37,7 @@ bpower power 0 v = -i(vsupply) * {vdd} * 1000
 .option method=gear reltol=1e-3
 .tran 50p {tstop} 0 500p uic
 .control
-save v(data) v(done) v(mute) v(bias_ok) v(rstn_source) v(power) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(done) v(bias_ok) v(rstn_source) v(power) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run
 meas tran reset_release when v(rstn_source)=$&half_supply rise=1
 meas tran bias_ok_time when v(bias_ok)=$&half_supply rise=1
@@ -46,5 +48,7 @@ let bias_ok_ns = (bias_ok_time - reset_release) * 1e9
 let code_held = (32 * v(code5) + 16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / supply
 let code_final = code_held[length(code_held) - 1]
 print done_ns bias_ok_ns code_final
+* CPU time of the whole run, for the run-time table
+rusage totalcputime
 .endc
 .end

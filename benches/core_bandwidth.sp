@@ -16,5 +16,7 @@ meas ac bw_hz when gain={gain_low / sqrt(2)} fall=1
 let bw_mhz = bw_hz / 1e6
 let gain_db = 20 * log10(gain_low)
 print bw_mhz gain_db
+* CPU time of the whole run, for the run-time table
+rusage totalcputime
 .endc
 .end

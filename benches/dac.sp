@@ -54,5 +54,7 @@ reset
 op
 let level_code33 = (v(xdut.out_p) - v(xdut.out_n)) * 1e3
 print level_code33
+* CPU time of the whole run, for the run-time table
+rusage totalcputime
 .endc
 .end

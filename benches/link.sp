@@ -43,12 +43,14 @@ bpower power 0 v = -i(vsupply) * {vdd} * 1000
 .option method=trap trtol=0.4
 .tran 20p {tstop} 0 500p uic
 .control
-save v(data) v(done) v(mute) v(envelope) v(power) v(xdut.out_p) v(xdut.out_n)
+save v(data) v(envelope) v(power) v(xdut.out_p) v(xdut.out_n)
 run
 meas tran power_mw avg v(power) from=$&pattern_start to=$&pattern_stop
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata link_data.txt v(data) v(envelope) v(done) v(xdut.out_p) v(xdut.out_n)
+wrdata link_data.txt v(data) v(envelope) v(xdut.out_p) v(xdut.out_n)
+* CPU time of the whole run, for the run-time table
+rusage totalcputime
 .endc
 .end

@@ -11,5 +11,7 @@ noise v(out_p, out_n) vtest dec 40 1meg 622meg
 setplot noise2
 let noise_mv = onoise_total * 1e3
 print noise_mv
+* CPU time of the whole run, for the run-time table
+rusage totalcputime
 .endc
 .end

@@ -42,14 +42,15 @@ xrt rt 0 0 rppd w=0.5e-6 l=140e-6 b=0
 .control
 save v(bias_ok) v(vdd) i(vrt) i(vramp) i(vap) i(van) i(va1) i(va2) i(vas) i(vad)
 * The 10 us ramp starts from zero supply, where the operating point is the zero
-* start itself, so only the 10 ns ramp runs from both.
+* start itself, so only the 10 ns ramp runs from both. Each run ends 600 ns
+* after its ramp, 100 ns past the 500 ns that the reference may take to settle.
 foreach case 1 2 3
   if $case = 2
     set ramp = 10e-6
-    set stop = 10.8e-6
+    set stop = 10.61e-6
   else
     set ramp = 10e-9
-    set stop = 1.2e-6
+    set stop = 0.62e-6
   end
   if $case = 3
     set zero = 1
@@ -100,5 +101,7 @@ foreach case 1 2 3
     print ip_ua in_ua i1_ua i2_ua is_ua idac_ua dac_ir_mv idd_ua
   end
 end
+* CPU time of the whole run, for the run-time table
+rusage totalcputime
 .endc
 .end

@@ -37,5 +37,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata swing_data.txt differential v(envelope)
+* CPU time of the whole run, for the run-time table
+rusage totalcputime
 .endc
 .end

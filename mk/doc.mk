@@ -23,7 +23,7 @@ datasheet-table:
 		--command "make datasheet-table SIGNOFF_RUN=$(SIGNOFF_RUN) DATASHEET_CONFIGS=$(DATASHEET_CONFIGS)" \
 		--out doc/datasheet_figures.rst
 
-# Minutes of each bench in a whole signoff run, from its run folders
+# CPU minutes of each bench in a whole signoff run, from the logs in its run folders
 run-times:
 	python3 tools/run_times.py $(SIGNOFF_RUN)/mirrortrim $(SIGNOFF_RUN)/crossings $(SIGNOFF_RUN)/mt_core
 
@@ -59,14 +59,23 @@ doc/sensitivity.png: doc/sensitivity.csv tools/plots/sensitivity.py $(PLOT_READE
 doc/calibration.png: doc/calibration.csv tools/plots/calibration.py $(PLOT_READERS)
 	$(PLOT_PYTHON) -m tools.plots.calibration --table $< --out $@
 
-# Demo: the whole chain at typical, then the eye of that run
+# Demo: the whole chain at typical, then the link's own figures and the eye of
+# that run. signoff sim's table is kept in build/demo.log and not printed,
+# because it shows every row on link.bit_errors at this one point, the -30 and
+# -15 dBm rows among them.
+DEMO_AT = --at pin_dbm=-25 --at rate_mbps=622
+DEMO_FIGURES = bit_errors power_mw latency_ns carrier_step_ps
+
 demo:
-	@echo "make demo: builds what is missing, then runs the link at tt (about 7 minutes on one core)"
+	@echo "make demo: builds what is missing, then runs the link at tt, -25 dBm and 622 Mb/s (about 9 minutes on one core)"
 	@$(MAKE) --no-print-directory demo-run
 
 demo-run: all $(MATPLOTLIB)
-	signoff sim signoff/mirrortrim.toml link --corner tt --at pin_dbm=-25 --at rate_mbps=622 -j 1 --out build/demo; \
+	@signoff sim signoff/mirrortrim.toml link --corner tt $(DEMO_AT) -j 1 --out build/demo > build/demo.log 2>&1; \
 	status=$$?; \
+	python3 -m tools.demo_figures --run build/demo --bench link --corner tt $(DEMO_AT) --figures $(DEMO_FIGURES) || \
+	  { tail -20 build/demo.log; exit 1; }; \
 	$(PLOT_PYTHON) -m tools.plots.eye --run build/demo --corner tt --out build/demo/eye_tt.png && \
 	echo "Eye at the slicer input of this run: build/demo/eye_tt.png"; \
+	test $$status = 0 || echo "signoff sim reported a failed run or row, see build/demo.log"; \
 	exit $$status

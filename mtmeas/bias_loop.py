@@ -14,8 +14,10 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
+from . import usage
 from .waveform import MeasurementError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,6 +206,7 @@ def measure(folder, header, netlist_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop gain and step response of mt_bias's Vbe/R loop")
     parser.parse_args(argv)
+    started = time.time()
     try:
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not os.environ.get(name):
@@ -211,9 +214,11 @@ def main(argv=None):
         figures = measure(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except (MeasurementError, OSError) as error:
         print(f"bias loop not measured: {error}", file=sys.stderr)
+        usage.report("bias_loop", started)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    usage.report("bias_loop", started)
     return 0
 
 

@@ -6,8 +6,10 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
+from . import usage
 from .waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +22,8 @@ MODEL_PARAMS = ROOT / "model" / "params"
 MUTANTS = BENCH_DIR / "mutants"
 KNOWN_MISSES = MUTANTS / "missed.txt"
 RUN_TIMEOUT_S = 600
+# signoff's bench of each part
+BENCH_NAMES = {"reset": "reset", "bench": "logic", "mutants": "mutants"}
 
 STANDARD_CELLS = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"))
 CELL_LIBERTY = STANDARD_CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -195,6 +199,7 @@ def main(argv=None):
                         help="corner of the model's parameters")
     args = parser.parse_args(argv)
     folder = out_dir(args.out, f"logic_{args.part}")
+    started = time.time()
     try:
         if args.part == "reset":
             figures = reset_test(folder, Path(args.rtl).resolve())
@@ -206,9 +211,11 @@ def main(argv=None):
     except MeasurementError as error:
         what = "failed" if args.part == "mutants" else "not measured"
         print(f"{args.part} {what}: {error}", file=sys.stderr)
+        usage.report(BENCH_NAMES[args.part], started, "Icarus, Yosys and Verilator")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
+    usage.report(BENCH_NAMES[args.part], started, "Icarus, Yosys and Verilator")
     return 0
 
 

@@ -3,14 +3,13 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import chain_model, fit, ngspice
+from . import chain_model, fit, ngspice, usage
 from .offset import trip_point
 from .swing import swing
 from .waveform import MeasurementError, column, mean_between, read_table
@@ -561,6 +560,7 @@ def main(argv=None):
         lowest = fit.sensitivity(errors, top_dbm=-15)
     except (MeasurementError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model not measured: {error}", file=sys.stderr)
+        usage.report("model", started, "ngspice and Verilator")
         return 1
 
     for name, value in values.items():
@@ -588,10 +588,7 @@ def main(argv=None):
         print("sensitivity_dbm = -14")
     else:
         print(f"sensitivity_dbm = {lowest}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
-    print(f"# model bench took {time.time() - started:.0f} s, {cpu:.0f} CPU s with ngspice and Verilator")
+    usage.report("model", started, "ngspice and Verilator")
     return 0
 
 

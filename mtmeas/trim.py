@@ -13,9 +13,10 @@ import argparse
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, usage
 from .offset import decision_offset, trip_point
 from .waveform import MeasurementError, column, read_table
 
@@ -23,18 +24,19 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMIT_MV = 12.0
 OTHER_END = {0.0: 85.0, 85.0: 0.0}
 STANDARD_CELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-# One uA between the load nodes moves the slicer input by about 6.6 mV at
-# slow_cold. The offset before trim has reached 140 mV, so the mid-code sweep
-# covers +-40 uA (about +-260 mV).
-SWEEP_UA = (-40.0, 40.0)
+# One uA between the load nodes moves the slicer input by about 6.5 mV at the
+# slow corners. Each sweep starts from its far negative end, where the slicer is
+# settled, and runs to the same distance above zero. The offset before trim has
+# reached 145 mV (22 uA), so the mid-code sweep covers +-32 uA (about +-210 mV).
+SWEEP_UA = (-32.0, 32.0)
 # At a held code the trip lies within a few LSB of zero current, even at the
-# other end of the temperature range (residuals up to 35 mV), so those sweeps
-# cover +-16 uA (about +-105 mV) and cost less.
-HELD_SWEEP_UA = (-16.0, 16.0)
-# Steps of the sweep, in turn. Each lands on zero current from both ranges. At
-# slow_hot a sample now and then loses convergence at one sweep point beside the
-# trip, with ngspice naming the detector junction, so the session is run again
-# on the next grid.
+# other end of the temperature range (residuals have reached 35 mV, 5.4 uA), so
+# those sweeps cover +-8 uA (about +-52 mV). A sweep that misses its trip fails.
+HELD_SWEEP_UA = (-8.0, 8.0)
+# Steps of the sweep, in turn. Each lands on zero current from both ranges, the
+# mid-code sweep taking twice the step. At slow_hot a sample now and then loses
+# convergence at one sweep point beside the trip, with ngspice naming the
+# detector junction, so the session is run again on the next grid.
 SWEEP_STEPS_UA = (0.25, 0.2, 0.4)
 
 class HeldLinesError(MeasurementError):
@@ -316,6 +318,7 @@ def measure(folder, vdd, temp):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim of one mismatch sample")
     parser.parse_args(argv)
+    started = time.time()
     try:
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
             if not os.environ.get(name):
@@ -326,6 +329,7 @@ def main(argv=None):
         results = measure(folder, vdd, temp)
     except (MeasurementError, ValueError) as error:
         print(f"trim not measured: {error}", file=sys.stderr)
+        usage.report("trim", started)
         return 1
     residual = abs(results["held"])
     print(f"offset_before_mv = {results['mid']:.3f}")
@@ -337,6 +341,7 @@ def main(argv=None):
         drifted = abs(results["held_other_end"])
         print(f"residual_other_end_mv = {drifted:.3f}")
         print(f"within_12mv_other_end = {int(drifted <= LIMIT_MV)}")
+    usage.report("trim", started)
     return 0
 
 

@@ -1,18 +1,17 @@
-"""Known-answer tests of the run times read from signoff's run folders."""
+"""Known-answer tests of the CPU times read from signoff's run folders."""
 
-import os
+import contextlib
+import io
+import shutil
 import tempfile
+import time
 import unittest
 from pathlib import Path
 
+from mtmeas import usage
 from tools.run_times import RunTimeError, bench_times, run_seconds, table
 
-
-def write(folder, name, when):
-    path = Path(folder) / name
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("x\n")
-    os.utime(path, (when, when))
+CASES = Path(__file__).resolve().parent / "cases" / "run_times"
 
 
 class RunTimes(unittest.TestCase):
@@ -23,39 +22,54 @@ class RunTimes(unittest.TestCase):
     def tearDown(self):
         self.top.cleanup()
 
-    def deck_run(self, bench, point, start, seconds):
+    def point(self, bench, point, case, log):
         folder = self.run / "spec" / bench / point
-        write(folder, "cells.spice", start - 1)
-        write(folder, "run.log.cmd", start)
-        write(folder, "run.log", start + seconds)
-        write(folder, "post.log.cmd", start + seconds)
-        write(folder, "post.log", start + seconds + 10)
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* cells\n")
+        if case:
+            shutil.copyfile(CASES / case, folder / log)
+        return folder
 
-    def test_run_from_first_command_to_last_file(self):
-        self.deck_run("link", "tt", 1000, 300)
-        self.assertAlmostEqual(run_seconds(self.run / "spec" / "link" / "tt"), 310)
+    def test_deck_run_reads_the_ngspice_total(self):
+        folder = self.point("link", "tt_pin_dbm_-15_rate_mbps_622", "link_run.log", "run.log")
+        self.assertAlmostEqual(run_seconds(folder), 412.53, places=3)
 
-    def test_longer_bench_first_in_both_orders(self):
-        self.deck_run("link", "tt", 1000, 600)
-        self.deck_run("swing", "tt", 1000, 120)
-        self.deck_run("swing", "fast_cold", 2000, 180)
+    def test_command_run_reads_its_own_total(self):
+        folder = self.point("trim", "slow_cold_sample_1", "trim_command.log", "command.log")
+        self.assertAlmostEqual(run_seconds(folder), 58.4, places=3)
+
+    def test_command_line_that_the_benches_print_is_read(self):
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            usage.report("trim", time.time())
+        folder = self.point("trim", "slow_hot_sample_1", None, "command.log")
+        (folder / "command.log").write_text("residual_mv = 1.0\n" + printed.getvalue())
+        self.assertAlmostEqual(run_seconds(folder), round(usage.cpu_seconds(), 1), delta=1.0)
+
+    def test_table_most_cpu_first(self):
+        self.point("link", "tt", "link_run.log", "run.log")
+        self.point("link", "slow_cold", "link_run.log", "run.log")
+        self.point("trim", "slow_cold_sample_1", "trim_command.log", "command.log")
+        self.assertEqual(bench_times(self.run)["link"], [412.53, 412.53])
         rows = table([("mirrortrim", self.run)]).splitlines()
-        self.assertIn("| mirrortrim | link | 1 | 10.2 | 10.2 |", rows[2])
-        self.assertIn("| mirrortrim | swing | 2 | 5.3 | 3.2 |", rows[3])
-        self.assertEqual(bench_times(self.run)["swing"], [190, 130])
+        self.assertEqual(rows[2], "| mirrortrim | link | 2 | 13.8 | 6.9 |")
+        self.assertEqual(rows[3], "| mirrortrim | trim | 1 | 1.0 | 1.0 |")
+        self.assertEqual(rows[4], "| all | | 3 | 14.7 | |")
 
-        other = Path(self.top.name) / "other"
-        self.run = other
-        self.deck_run("link", "tt", 1000, 60)
-        self.deck_run("swing", "tt", 1000, 600)
-        rows = table([("other", other)]).splitlines()
-        self.assertIn("| other | swing |", rows[2])
-        self.assertIn("| other | link |", rows[3])
-
-    def test_run_that_never_started_fails(self):
-        write(self.run / "spec" / "link" / "tt", "cells.spice", 1000)
+    def test_run_without_a_log_fails(self):
+        self.point("link", "tt", None, "run.log")
         with self.assertRaises(RunTimeError):
             bench_times(self.run)
+
+    def test_garbled_total_fails(self):
+        folder = self.point("link", "tt", "link_run_garbled.log", "run.log")
+        with self.assertRaises(RunTimeError):
+            run_seconds(folder)
+
+    def test_log_cut_before_its_total_fails(self):
+        folder = self.point("link", "tt", "link_run_cut.log", "run.log")
+        with self.assertRaisesRegex(RunTimeError, "no CPU time"):
+            run_seconds(folder)
 
     def test_missing_run_fails(self):
         with self.assertRaises(RunTimeError):

@@ -83,7 +83,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 
 | Command | What it does |
 | --- | --- |
-| `make demo` | Netlists the schematics, draws the core, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s, then prints the bit errors and writes the eye at the slicer input of that run to build/demo/eye_tt.png (about 7 minutes on one core) |
+| `make demo` | Netlists the schematics, draws the core, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s. It then prints that run's own figures (bit errors, power, latency and the largest carrier step, read from the run's logs by tools/demo_figures.py) and writes the eye at the slicer input to build/demo/eye_tt.png. signoff sim's own table goes to build/demo.log, because it would show the -30 and -15 dBm rows at -25 dBm. The run takes about 13 minutes on one core |
 | `make test` | CI's command: the measurement tests, the RTL test of mt_cal and `signoff run` on every configuration, the crossings beside the receive chain |
 | `make layout` | Runs layout/mt_core.tcl in Magic and writes build/mt_core.gds and the core's schematic netlist |
 | `make layout-png` | Draws doc/mt_core.png from build/mt_core.gds with tools/layout_png.py |
@@ -95,30 +95,32 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 | `make logic-mutants` | Applies each deliberate bug in tests/logic/mutants to a copy of mt_cal and runs the testbench on it |
 | `make plots` | Runs the benches behind the datasheet's plots and draws them into doc/ |
 | `make datasheet-table SIGNOFF_RUN=DIR` | Writes doc/datasheet_figures.rst from the reports of a whole signoff run |
-| `make run-times SIGNOFF_RUN=DIR` | Prints each bench's runs and minutes in a whole signoff run, from its run folders |
+| `make run-times SIGNOFF_RUN=DIR` | Prints each bench's runs and CPU minutes in a whole signoff run, from the logs in its run folders |
 
-The whole CI run (`.ci/run` on a clean clone of commit bb87a88 with an empty HOME, eight cores) took 36.1 minutes and 253 CPU minutes, within the 40 minutes that the project allows. The crossings run beside the receive chain, and the spec check of the receive chain took 31.7 minutes, its planted faults 3.7 more. The table gives each bench's minutes in that run, read from its run folders by `make run-times SIGNOFF_RUN=DIR` (tools/run_times.py). Each run is one ngspice thread, and a run's minutes are wall time, so the runs of the first six minutes, when the crossings shared the cores, count up to twice their CPU time.
+Every run prints its own CPU time. Each deck ends with ngspice's `rusage totalcputime`, which writes `Total CPU time (seconds) = ...` into its run.log, and each command bench ends its command.log with `# BENCH bench took W s, C CPU s`. `make run-times SIGNOFF_RUN=DIR` (tools/run_times.py) adds these up for each bench, and it fails on any run whose log gives no CPU time.
 
-| Configuration | Bench | Runs | Minutes in all | Longest run (minutes) |
+The table below comes from the clean-clone CI run of commit a303f5a (`.ci/run`, empty HOME, eight cores). Its decks did not print their CPU time yet, so each run's CPU time was taken by sampling the CPU time of the processes in its run folder once a second (ngspice, Verilator and the benches' own scripts, not signoff itself). The table holds every run that had started 86 minutes after the sign-off runs began, six links still running with the CPU time they had used by then. The other 69 dac runs, the project's bias rows and the planted faults were still to come. Each run is one ngspice thread, except the model bench, which runs two decks side by side.
+
+| Configuration | Bench | Runs | CPU minutes in all | Longest run (CPU minutes) |
 | --- | --- | --- | --- | --- |
-| mirrortrim | link | 13 | 118.7 | 11.9 |
-| mirrortrim | trim | 80 | 56.0 | 1.4 |
-| crossings | startup | 5 | 26.9 | 5.6 |
-| mirrortrim | dac | 84 | 17.2 | 0.3 |
-| mirrortrim | swing | 4 | 16.9 | 4.9 |
-| mirrortrim | startup | 4 | 10.5 | 2.7 |
-| mirrortrim | model | 4 | 9.7 | 2.6 |
-| crossings | calibrate | 5 | 4.7 | 1.1 |
-| mirrortrim | calibrate | 4 | 2.4 | 0.7 |
-| mirrortrim | flow | 1 | 1.8 | 1.8 |
-| mirrortrim | bias_loop | 4 | 1.1 | 0.3 |
-| mirrortrim | logic | 1 | 0.6 | 0.6 |
-| mirrortrim | bandwidth | 4 | 0.5 | 0.2 |
-| mt_core | bandwidth | 4 | 0.4 | 0.1 |
-| mirrortrim | noise | 4 | 0.3 | 0.1 |
+| mirrortrim | trim | 80 | 245.3 | 4.2 |
+| mirrortrim | link | 13 | 187.9 | 18.0 |
+| mirrortrim | model | 4 | 49.0 | 13.3 |
+| crossings | startup | 5 | 47.6 | 9.8 |
+| mirrortrim | startup | 4 | 40.3 | 11.2 |
+| mirrortrim | swing | 4 | 33.9 | 9.3 |
+| mirrortrim | dac | 18 | 10.8 | 0.9 |
+| crossings | calibrate | 5 | 9.9 | 2.2 |
+| mirrortrim | calibrate | 4 | 9.0 | 2.5 |
+| crossings | bias_ok | 20 | 2.7 | 0.2 |
+| mirrortrim | logic | 1 | 1.8 | 1.8 |
+| mirrortrim | bandwidth | 4 | 1.0 | 0.3 |
+| crossings | bias_supply | 5 | 0.9 | 0.3 |
+| mirrortrim | noise | 4 | 0.6 | 0.2 |
 | mirrortrim | reset | 1 | 0.0 | 0.0 |
+| all | | 172 | 640.7 | |
 
-The locked rows start the 80 trim samples before the links at -30 dBm, so the nine links at -30 and -15 dBm and at 1.244 Gb/s start 17 to 23 minutes in, and the tt one at -15 dBm, the last to start, ends the spec check. The cores stay busy until the last two links.
+That run cannot meet the 40 minutes that the project allows. It ran the crossings on eight cores beside the receive chain, so 16 runs shared the eight cores for the first 18 minutes, and the four links at -25 dBm were stopped at their 20-minute limit after 11.4 to 11.7 CPU minutes. The crossings now run on two cores. The trim's 80 samples take 38% of the CPU time: a sample spent about 140 s in its calibration transient and 90 s in its three trip-point sweeps, which now cover ±8 uA at the held codes and ±32 uA at mid code.
 
 ## Layout of the tree
 
