@@ -29,6 +29,6 @@ let ok_x_v = v(xbias.ok_x)
 let ok_x_share = v(xbias.ok_x) / v(vdd)
 print ip_ua ok_share ok_x_v ok_x_share
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

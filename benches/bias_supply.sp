@@ -48,6 +48,6 @@ print ip_ua in_ua
 print change_p_pct change_n_pct change_1_pct change_2_pct change_s_pct change_dac_pct
 print worst_change_pct
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -49,6 +49,6 @@ let code_held = (32 * v(code5) + 16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2
 let code_final = code_held[length(code_held) - 1]
 print done_ns bias_ok_ns code_final
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -17,6 +17,6 @@ let bw_mhz = bw_hz / 1e6
 let gain_db = 20 * log10(gain_low)
 print bw_mhz gain_db
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -55,6 +55,6 @@ op
 let level_code33 = (v(xdut.out_p) - v(xdut.out_n)) * 1e3
 print level_code33
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -51,6 +51,6 @@ set wr_vecnames
 option numdgt=7
 wrdata link_data.txt v(data) v(envelope) v(xdut.out_p) v(xdut.out_n)
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

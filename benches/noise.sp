@@ -12,6 +12,6 @@ setplot noise2
 let noise_mv = onoise_total * 1e3
 print noise_mv
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

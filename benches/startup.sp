@@ -102,6 +102,6 @@ foreach case 1 2 3
   end
 end
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

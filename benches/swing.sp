@@ -38,6 +38,6 @@ set wr_vecnames
 option numdgt=7
 wrdata swing_data.txt differential v(envelope)
 * CPU time of the whole run, for the run-time table
-rusage totalcputime
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -6,8 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-# A deck bench's run.log ends with ngspice's own total (rusage totalcputime), and a
-# command bench's command.log with the line that mtmeas.usage or flow/run.sh prints.
+# A deck bench's run.log ends with the ngspice process's CPU time, which
+# tools/cpu_seconds.sh prints from the deck's last line, and a command bench's
+# command.log with the line that mtmeas.usage or flow/run.sh prints.
 TOTALS = {
     "run.log": re.compile(r"^Total CPU time \(seconds\) = (\S+)[ \t]*$", re.M),
     "command.log": re.compile(r"^# \w+ bench took \S+ s, (\S+) CPU s\b", re.M),
