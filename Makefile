@@ -42,7 +42,7 @@ layout: build/mt_core.gds build/mt_core_lvs.spice
 
 # Magic stays at its prompt after a Tcl error, so the GDS is removed first and
 # its absence is the failure.
-build/mt_core.gds: layout/mt_core.tcl layout/wiring.tcl tools/extblock.py build/mt_detector.spice build/mt_amp.spice build/mt_dac.spice
+build/mt_core.gds: layout/mt_core.tcl layout/draw.tcl tools/extblock.py build/mt_detector.spice build/mt_amp.spice build/mt_dac.spice
 	rm -rf build/layout $@ && mkdir -p build/layout
 	cd build/layout && LAYOUT_GDS=mt_core_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mt_core.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/mt_core_magic.gds || { echo "magic wrote no GDS"; grep -i -B2 -A2 error build/layout/magic.log | tail -20; exit 1; }
