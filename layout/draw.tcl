@@ -191,13 +191,14 @@ proc column_y {inst} {return [dict get $::term($inst) y]}
 proc gate_y {inst} {return [dict get $::term($inst) gate]}
 
 # Via1 on a contact column, with a Metal1 pad grown away from the gate so
-# that narrow devices keep their minimum Metal1 area; returns the via's y
+# that narrow devices keep their minimum Metal1 area; returns the via's y.
+# Its Metal2 is short, so a via2 straight on it needs a pad of its own.
 proc tap_column {inst x} {
     set sign [dict get $::term($inst) sign]
     set cy [column_y $inst]
     set vy [expr {$cy - $sign * 0.1}]
     rect metal1 [expr {$x - 0.13}] [expr {$cy - $sign * 0.3}] [expr {$x + 0.13}] [expr {$cy + $sign * 0.05}]
-    rect metal2 [expr {$x - 0.1}] [expr {$vy - 0.38}] [expr {$x + 0.1}] [expr {$vy + 0.38}]
+    rect metal2 [expr {$x - 0.1}] [expr {$vy - 0.25}] [expr {$x + 0.1}] [expr {$vy + 0.25}]
     via via1 $x $vy
     return $vy
 }

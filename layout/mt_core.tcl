@@ -79,6 +79,7 @@ foreach column $amp_columns {
     foreach cx [columns $stage2 odd] {
         set vy [tap_column $stage2 $cx]
         via via2 $cx $vy
+        pad metal2 $cx $vy
         vwire metal3 $cx $vy $y_tail_2
     }
     # its gate stub meets the strap on the line of the nearest stage 1 drain
@@ -93,6 +94,7 @@ foreach column $amp_columns {
     via via2 $xr $y_vdd_amp
     set strap [concat $drains $xr]
     lappend outer($kind) [lindex $drains 0]
+    lappend inside($kind) [lindex $drains end]
     hwire metal2 0 [tcl::mathfunc::min {*}$strap] [tcl::mathfunc::max {*}$strap]
     lassign [rppd $load2 $x2 10.0] top bottom
     vwire metal2 $x2 $y_out $bottom
@@ -124,7 +126,7 @@ foreach x {-12.6 12.6} {rect poly [expr {$x - 0.5}] 0.42 [expr {$x + 0.5}] 9.98}
 
 # trim_n joins its two columns on the strap and leaves to the right on
 # Metal5; trim_p leaves on Metal4 just under the straps
-hwire metal2 0 -4.9 4.9
+hwire metal2 0 {*}$inside(N)
 set x_trim_n 4.0
 stack $x_trim_n 0 2 5
 foreach x $outer(P) {stack $x $y_trim_p 2 4}
@@ -219,6 +221,7 @@ foreach {inst bb gate_net gate_layer} {XMTS bb_p gate_p 4 XMTSD bb_n gate_n 3} {
         stack $c1 $y_gate_p 2 4
     } else {
         via via2 $c1 $vy
+        pad metal2 $c1 $vy
         vwire metal3 $c1 $vy $y_gate_n
     }
 }
@@ -237,6 +240,7 @@ foreach {inst bb gate_net jog} {XMTHD bb_p gate_n -0.6 XMTH bb_n gate_p 0.6} {
         stack $far $y_gate_p 2 4
     } else {
         via via2 $far $vy
+        pad metal2 $far $vy
         vwire metal3 $far $vy $y_gate_n
     }
 }
@@ -479,6 +483,7 @@ foreach row $unit_map r {0 1 2 3 4 5 6 7 8 9} {
             }
             PC {
                 via via2 $xd $vy
+                pad metal2 $xd $vy
                 hwire metal3 $vy $xd 57.6
             }
             default {
