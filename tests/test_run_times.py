@@ -3,6 +3,7 @@
 import contextlib
 import io
 import shutil
+import subprocess
 import tempfile
 import time
 import unittest
@@ -78,3 +79,27 @@ class RunTimes(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CpuSeconds(unittest.TestCase):
+    """tools/cpu_seconds.sh, run from a deck's shell line as the benches do."""
+
+    ROOT = Path(__file__).resolve().parent.parent
+
+    def test_outside_ngspice_fails(self):
+        result = subprocess.run(["sh", str(self.ROOT / "tools" / "cpu_seconds.sh")], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("Total CPU time", result.stdout)
+
+    def test_a_busy_deck_reports_its_own_cpu_time(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "busy.sp"
+            deck.write_text("busy\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 400n\n"
+                            f"shell sh {self.ROOT / 'tools' / 'cpu_seconds.sh'}\n.endc\n.end\n")
+            started = time.time()
+            result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+            wall = time.time() - started
+            (Path(folder) / "run.log").write_text(result.stdout)
+            seconds = run_seconds(folder)
+        self.assertGreater(seconds, 0.3)
+        self.assertLess(seconds, wall + 0.05)
