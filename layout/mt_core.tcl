@@ -304,12 +304,13 @@ foreach x {-8.5 0.5 9.5} {vwire metal1 $x [expr {$y_pair - 4.6}] [expr {$y_pair 
 # Trim DAC switches
 # The trim_p switches stand in one row and the trim_n switches in a row
 # above, each bit's pair on the same x, so their unit sources share Metal3
-# risers. The pedestal sinks start the rows. Drains rise to a trim strip
-# over each row: trim_p's lies on the line of its Metal4 link.
+# risers. The pedestal sinks start the rows. Each row's trim strip runs
+# over the row itself, just clear of the source pads, so the drain risers
+# are 0.6 um long.
 set y_sw_p -2.2
 set y_sw_n 2.6
-set y_strip_p $y_trim_p
-set y_strip_n 4.7
+set y_strip_p -1.4
+set y_strip_n 3.4
 set y_units 5.4
 set switch_x {XMSP5 XMSN5 unit5 23.3 XMSP4 XMSN4 unit4 27.2 XMSP3 XMSN3 unit3 29.6
     XMSP2 XMSN2 unit2 31.4 XMSP1 XMSN1 unit1 33.2 XMSP0 XMSN0 unit0 35.0
@@ -338,6 +339,7 @@ set last_p [lindex [columns XMSP0 even] 0]
 hwire metal2 $y_strip_p [lindex [columns XMPEDP even] 0] $last_p
 hwire metal2 $y_strip_n [lindex [columns XMPEDN even] 0] [lindex [columns XMSRN even] 0]
 stack 12.8 $y_trim_p 2 4
+vwire metal2 12.8 $y_trim_p $y_strip_p
 hwire metal2 $y_strip_p 12.8 [lindex [columns XMPEDP even] 0]
 vwire metal5 12.8 0 $y_strip_n
 stack 12.8 $y_strip_n 2 5
@@ -436,6 +438,9 @@ taps nmos 18.5 38.6 -12.9
 # two), so its drains meet on vertical Metal4 lanes, and the lanes meet on
 # Metal5 links under the array. The gates run along each row in Metal1 to
 # the ibias_dac line on the left, the sources rise on Metal2 to the well taps.
+# The eight lanes of the two middle columns are spread 1.3 um apart over
+# both columns, the long unit3 lanes outermost, because side by side at
+# 0.6 um they coupled unit1, unit2 and unit3 by several fF each.
 set unit_map {
     {-   -   REF PC  PC  REF -   -  }
     {U5  U5  U4  U3  U3  U4  U5  U5 }
@@ -450,8 +455,13 @@ set unit_map {
 }
 set unit_devices {U5 XMU5 U4 XMU4 U3 XMU3 U2 XMU2 U1 XMU1 U0 XMU0 UR XMUR REF XMREF PC XMPC}
 set unit_nets {U5 unit5 U4 unit4 U3 unit3 U2 unit2 U1 unit1 U0 unit0 UR unit_round}
-set lane_offset {U5 0 U4 0 U3 0 U2 0.6 U1 1.2 U0 1.8 UR 1.8}
-set y_link {U4 6.4 U0 6.9 UR 7.4 U1 7.9 U2 8.4 U3 8.9 U5 9.4}
+set lane_offset {3 {U3 -2.6 U0 -1.3 U2 0 U1 1.3} 4 {U1 -1.3 UR 0 U2 1.3 U3 2.6}}
+
+# Links 1 um apart, the upper three over the array's bottom tap. A lane
+# that passes within 0.4 um of another bit's riser (unit3 by unit2's, unit1
+# by unit_round's, unit0 by unit1's, unit5 by unit4's) ends on a link above
+# that riser's.
+set y_link {U4 6.4 U2 7.4 UR 8.4 U1 9.4 U3 11.4 U0 12.4 U5 13.4}
 set x_array 24.0
 set y_array 17.7
 set pitch_x 3.9
@@ -487,7 +497,10 @@ foreach row $unit_map r {0 1 2 3 4 5 6 7 8 9} {
                 hwire metal3 $vy $xd 57.6
             }
             default {
-                set lane [expr {$xd + [dict get $lane_offset $code]}]
+                set lane $xd
+                if {[dict exists $lane_offset $c $code]} {
+                    set lane [expr {$xd + [dict get $lane_offset $c $code]}]
+                }
                 stack $xd $vy 1 3
                 pad metal3 $xd $vy
                 hwire metal3 $vy $xd $lane
