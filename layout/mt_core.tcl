@@ -125,9 +125,12 @@ hwire metal3 $y_vdd_amp -10.6 10.6
 foreach x {-12.6 12.6} {rect poly [expr {$x - 0.5}] 0.42 [expr {$x + 0.5}] 9.98}
 
 # trim_n joins its two columns on the strap and leaves to the right on
-# Metal5; trim_p leaves on Metal4 just under the straps
+# Metal5; trim_p leaves on Metal4 just under the straps. trim_n's run
+# stands 0.8 um above the straps, because straight over the right P column's
+# strap and the Metal4 link it coupled 1.2 fF to trim_p.
 hwire metal2 0 {*}$inside(N)
 set x_trim_n 4.0
+set y_trim_n 0.8
 stack $x_trim_n 0 2 5
 foreach x $outer(P) {stack $x $y_trim_p 2 4}
 
@@ -142,7 +145,7 @@ set y4 [cap_top -3.6 -4.0 -7.5]
 via via3 -3.6 $y4
 vwire metal3 -3.6 $y4 $y_gate_n
 cmim XCN1P 3.6 -4.0
-vwire metal5 $x_trim_n -1.3 0
+vwire metal5 $x_trim_n -1.3 $y_trim_n
 set y4 [cap_top 3.6 -4.0 -7.5]
 vwire metal4 3.6 $y4 $y_gate_p
 hwire metal4 $y_trim_p [lindex $outer(P) 0] 12.8
@@ -153,11 +156,11 @@ hwire metal5 7.5 -4.2 -3.5
 vwire metal5 -3.5 7.5 $y_out
 stack -3.5 $y_out 2 5
 cmim XCNN 5.4 8.5
-vwire metal4 5.4 [cap_top 5.4 8.5 6.2] 0
-via via4 5.4 0
+vwire metal4 5.4 [cap_top 5.4 8.5 6.2] $y_trim_n
+via via4 5.4 $y_trim_n
 hwire metal5 7.5 3.5 4.2
 vwire metal5 3.5 7.5 $y_out_n
-hwire metal5 0 $x_trim_n 12.8
+hwire metal5 $y_trim_n $x_trim_n 12.8
 
 # Amplifier tails and their mirrors, over the loads
 # Sources drop to the substrate tap on Metal1, drains rise to a Metal2
@@ -341,7 +344,7 @@ hwire metal2 $y_strip_n [lindex [columns XMPEDN even] 0] [lindex [columns XMSRN 
 stack 12.8 $y_trim_p 2 4
 vwire metal2 12.8 $y_trim_p $y_strip_p
 hwire metal2 $y_strip_p 12.8 [lindex [columns XMPEDP even] 0]
-vwire metal5 12.8 0 $y_strip_n
+vwire metal5 12.8 $y_trim_n $y_strip_n
 stack 12.8 $y_strip_n 2 5
 hwire metal2 $y_strip_n 12.8 [lindex [columns XMPEDN even] 0]
 label_net trim_p metal2 14.0 $y_strip_p
