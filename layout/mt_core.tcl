@@ -93,7 +93,6 @@ foreach column $amp_columns {
     vwire metal2 $xr $top $y_vdd_amp
     via via2 $xr $y_vdd_amp
     set strap [concat $drains $xr]
-    lappend outer($kind) [lindex $drains 0]
     lappend inside($kind) [lindex $drains end]
     hwire metal2 0 [tcl::mathfunc::min {*}$strap] [tcl::mathfunc::max {*}$strap]
     lassign [rppd $load2 $x2 10.0] top bottom
@@ -125,14 +124,17 @@ hwire metal3 $y_vdd_amp -10.6 10.6
 foreach x {-12.6 12.6} {rect poly [expr {$x - 0.5}] 0.42 [expr {$x + 0.5}] 9.98}
 
 # trim_n joins its two columns on the strap and leaves to the right on
-# Metal5; trim_p leaves on Metal4 just under the straps. trim_n's run
+# Metal5. trim_p joins its two columns on Metal4 just under the straps,
+# between their inner drains, and leaves on the right column's strap,
+# which runs on to the DAC's trim_p strip. trim_n's run
 # stands 0.8 um above the straps, because straight over the right P column's
 # strap and the Metal4 link it coupled 1.2 fF to trim_p.
 hwire metal2 0 {*}$inside(N)
 set x_trim_n 4.0
 set y_trim_n 0.8
 stack $x_trim_n 0 2 5
-foreach x $outer(P) {stack $x $y_trim_p 2 4}
+foreach x $inside(P) {stack $x $y_trim_p 2 4}
+hwire metal2 0 10.6 12.8
 
 # Neutralisation caps
 # MIM plates stand clear of the other fast nets' Metal4, since Metal5 over
@@ -148,7 +150,7 @@ cmim XCN1P 3.6 -4.0
 vwire metal5 $x_trim_n -1.3 $y_trim_n
 set y4 [cap_top 3.6 -4.0 -7.5]
 vwire metal4 3.6 $y4 $y_gate_p
-hwire metal4 $y_trim_p [lindex $outer(P) 0] 12.8
+hwire metal4 $y_trim_p {*}$inside(P)
 
 cmim XCNP -5.4 8.5
 vwire metal4 -5.4 [cap_top -5.4 8.5 6.2] $y_trim_p
@@ -341,8 +343,7 @@ foreach {p n unit x} [concat {XMPEDP XMPEDN vss 17.0} $switch_x] {
 set last_p [lindex [columns XMSP0 even] 0]
 hwire metal2 $y_strip_p [lindex [columns XMPEDP even] 0] $last_p
 hwire metal2 $y_strip_n [lindex [columns XMPEDN even] 0] [lindex [columns XMSRN even] 0]
-stack 12.8 $y_trim_p 2 4
-vwire metal2 12.8 $y_trim_p $y_strip_p
+vwire metal2 12.8 0 $y_strip_p
 hwire metal2 $y_strip_p 12.8 [lindex [columns XMPEDP even] 0]
 vwire metal5 12.8 $y_trim_n $y_strip_n
 stack 12.8 $y_strip_n 2 5
