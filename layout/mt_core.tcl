@@ -126,9 +126,8 @@ foreach x {-12.6 12.6} {rect poly [expr {$x - 0.5}] 0.42 [expr {$x + 0.5}] 9.98}
 # trim_n joins its two columns on the strap and leaves to the right on
 # Metal5. trim_p joins its two columns on Metal4 just under the straps,
 # between their inner drains, and leaves on the right column's strap,
-# which runs on to the DAC's trim_p strip. trim_n's run
-# stands 0.8 um above the straps, because straight over the right P column's
-# strap and the Metal4 link it coupled 1.2 fF to trim_p.
+# which runs on to the DAC's trim_p strip. trim_n's run stands 0.8 um
+# above the straps, clear of the right P column's strap.
 hwire metal2 0 {*}$inside(N)
 set x_trim_n 4.0
 set y_trim_n 0.8
@@ -461,10 +460,10 @@ set unit_devices {U5 XMU5 U4 XMU4 U3 XMU3 U2 XMU2 U1 XMU1 U0 XMU0 UR XMUR REF XM
 set unit_nets {U5 unit5 U4 unit4 U3 unit3 U2 unit2 U1 unit1 U0 unit0 UR unit_round}
 set lane_offset {3 {U3 -2.6 U0 -1.3 U2 0 U1 1.3} 4 {U1 -1.3 UR 0 U2 1.3 U3 2.6}}
 
-# Links 1 um apart, the upper three over the array's bottom tap. A lane
-# that passes within 0.4 um of another bit's riser (unit3 by unit2's, unit1
-# by unit_round's, unit0 by unit1's, unit5 by unit4's) ends on a link above
-# that riser's.
+# Links 1 um apart, the upper three between the array's bottom tap and its
+# first row. A lane that passes within 0.4 um of another bit's riser
+# (unit3 by unit2's, unit1 by unit_round's, unit0 by unit1's, unit5 by
+# unit4's) ends on a link above that riser's.
 set y_link {U4 6.4 U2 7.4 UR 8.4 U1 9.4 U3 11.4 U0 12.4 U5 13.4}
 set x_array 24.0
 set y_array 17.7
