@@ -93,7 +93,6 @@ foreach column $amp_columns {
     vwire metal2 $xr $top $y_vdd_amp
     via via2 $xr $y_vdd_amp
     set strap [concat $drains $xr]
-    lappend outer($kind) [lindex $drains 0]
     lappend inside($kind) [lindex $drains end]
     hwire metal2 0 [tcl::mathfunc::min {*}$strap] [tcl::mathfunc::max {*}$strap]
     lassign [rppd $load2 $x2 10.0] top bottom
@@ -125,11 +124,16 @@ hwire metal3 $y_vdd_amp -10.6 10.6
 foreach x {-12.6 12.6} {rect poly [expr {$x - 0.5}] 0.42 [expr {$x + 0.5}] 9.98}
 
 # trim_n joins its two columns on the strap and leaves to the right on
-# Metal5; trim_p leaves on Metal4 just under the straps
+# Metal5. trim_p joins its two columns on Metal4 just under the straps,
+# between their inner drains, and leaves on the right column's strap,
+# which runs on to the DAC's trim_p strip. trim_n's run stands 0.8 um
+# above the straps, clear of the right P column's strap.
 hwire metal2 0 {*}$inside(N)
 set x_trim_n 4.0
+set y_trim_n 0.8
 stack $x_trim_n 0 2 5
-foreach x $outer(P) {stack $x $y_trim_p 2 4}
+foreach x $inside(P) {stack $x $y_trim_p 2 4}
+hwire metal2 0 10.6 12.8
 
 # Neutralisation caps
 # MIM plates stand clear of the other fast nets' Metal4, since Metal5 over
@@ -142,10 +146,10 @@ set y4 [cap_top -3.6 -4.0 -7.5]
 via via3 -3.6 $y4
 vwire metal3 -3.6 $y4 $y_gate_n
 cmim XCN1P 3.6 -4.0
-vwire metal5 $x_trim_n -1.3 0
+vwire metal5 $x_trim_n -1.3 $y_trim_n
 set y4 [cap_top 3.6 -4.0 -7.5]
 vwire metal4 3.6 $y4 $y_gate_p
-hwire metal4 $y_trim_p [lindex $outer(P) 0] 12.8
+hwire metal4 $y_trim_p {*}$inside(P)
 
 cmim XCNP -5.4 8.5
 vwire metal4 -5.4 [cap_top -5.4 8.5 6.2] $y_trim_p
@@ -153,11 +157,11 @@ hwire metal5 7.5 -4.2 -3.5
 vwire metal5 -3.5 7.5 $y_out
 stack -3.5 $y_out 2 5
 cmim XCNN 5.4 8.5
-vwire metal4 5.4 [cap_top 5.4 8.5 6.2] 0
-via via4 5.4 0
+vwire metal4 5.4 [cap_top 5.4 8.5 6.2] $y_trim_n
+via via4 5.4 $y_trim_n
 hwire metal5 7.5 3.5 4.2
 vwire metal5 3.5 7.5 $y_out_n
-hwire metal5 0 $x_trim_n 12.8
+hwire metal5 $y_trim_n $x_trim_n 12.8
 
 # Amplifier tails and their mirrors, over the loads
 # Sources drop to the substrate tap on Metal1, drains rise to a Metal2
@@ -304,12 +308,13 @@ foreach x {-8.5 0.5 9.5} {vwire metal1 $x [expr {$y_pair - 4.6}] [expr {$y_pair 
 # Trim DAC switches
 # The trim_p switches stand in one row and the trim_n switches in a row
 # above, each bit's pair on the same x, so their unit sources share Metal3
-# risers. The pedestal sinks start the rows. Drains rise to a trim strip
-# over each row: trim_p's lies on the line of its Metal4 link.
+# risers. The pedestal sinks start the rows. Each row's trim strip runs
+# over the row itself, just clear of the source pads, so the drain risers
+# are 0.6 um long.
 set y_sw_p -2.2
 set y_sw_n 2.6
-set y_strip_p $y_trim_p
-set y_strip_n 4.7
+set y_strip_p -1.4
+set y_strip_n 3.4
 set y_units 5.4
 set switch_x {XMSP5 XMSN5 unit5 23.3 XMSP4 XMSN4 unit4 27.2 XMSP3 XMSN3 unit3 29.6
     XMSP2 XMSN2 unit2 31.4 XMSP1 XMSN1 unit1 33.2 XMSP0 XMSN0 unit0 35.0
@@ -337,9 +342,9 @@ foreach {p n unit x} [concat {XMPEDP XMPEDN vss 17.0} $switch_x] {
 set last_p [lindex [columns XMSP0 even] 0]
 hwire metal2 $y_strip_p [lindex [columns XMPEDP even] 0] $last_p
 hwire metal2 $y_strip_n [lindex [columns XMPEDN even] 0] [lindex [columns XMSRN even] 0]
-stack 12.8 $y_trim_p 2 4
+vwire metal2 12.8 0 $y_strip_p
 hwire metal2 $y_strip_p 12.8 [lindex [columns XMPEDP even] 0]
-vwire metal5 12.8 0 $y_strip_n
+vwire metal5 12.8 $y_trim_n $y_strip_n
 stack 12.8 $y_strip_n 2 5
 hwire metal2 $y_strip_n 12.8 [lindex [columns XMPEDN even] 0]
 label_net trim_p metal2 14.0 $y_strip_p
@@ -436,6 +441,9 @@ taps nmos 18.5 38.6 -12.9
 # two), so its drains meet on vertical Metal4 lanes, and the lanes meet on
 # Metal5 links under the array. The gates run along each row in Metal1 to
 # the ibias_dac line on the left, the sources rise on Metal2 to the well taps.
+# The eight lanes of the two middle columns are spread 1.3 um apart over
+# both columns, the long unit3 lanes outermost, because side by side at
+# 0.6 um they coupled unit1, unit2 and unit3 by several fF each.
 set unit_map {
     {-   -   REF PC  PC  REF -   -  }
     {U5  U5  U4  U3  U3  U4  U5  U5 }
@@ -450,8 +458,13 @@ set unit_map {
 }
 set unit_devices {U5 XMU5 U4 XMU4 U3 XMU3 U2 XMU2 U1 XMU1 U0 XMU0 UR XMUR REF XMREF PC XMPC}
 set unit_nets {U5 unit5 U4 unit4 U3 unit3 U2 unit2 U1 unit1 U0 unit0 UR unit_round}
-set lane_offset {U5 0 U4 0 U3 0 U2 0.6 U1 1.2 U0 1.8 UR 1.8}
-set y_link {U4 6.4 U0 6.9 UR 7.4 U1 7.9 U2 8.4 U3 8.9 U5 9.4}
+set lane_offset {3 {U3 -2.6 U0 -1.3 U2 0 U1 1.3} 4 {U1 -1.3 UR 0 U2 1.3 U3 2.6}}
+
+# Links 1 um apart, the upper three between the array's bottom tap and its
+# first row. A lane that passes within 0.4 um of another bit's riser
+# (unit3 by unit2's, unit1 by unit_round's, unit0 by unit1's, unit5 by
+# unit4's) ends on a link above that riser's.
+set y_link {U4 6.4 U2 7.4 UR 8.4 U1 9.4 U3 11.4 U0 12.4 U5 13.4}
 set x_array 24.0
 set y_array 17.7
 set pitch_x 3.9
@@ -487,7 +500,10 @@ foreach row $unit_map r {0 1 2 3 4 5 6 7 8 9} {
                 hwire metal3 $vy $xd 57.6
             }
             default {
-                set lane [expr {$xd + [dict get $lane_offset $code]}]
+                set lane $xd
+                if {[dict exists $lane_offset $c $code]} {
+                    set lane [expr {$xd + [dict get $lane_offset $c $code]}]
+                }
                 stack $xd $vy 1 3
                 pad metal3 $xd $vy
                 hwire metal3 $vy $xd $lane
