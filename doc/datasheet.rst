@@ -235,11 +235,13 @@ current ratio, the same law, so a trim made cold holds hot.
 
 With bias_ok at 200 ns the RTL test sees done 885 ns after reset release.
 The specification's limit is done within 1000 ns of reset release, bias
-start-up included. The calibrate bench gives 736 to 796 ns at the locked
-corners and 716 to 776 ns at the crossings. Note that on a slow supply ramp
-(10 us) bias_ok rises while the bias outputs are still 9 to 24% below their
-final values (bias_ok_settled, open), so a chip should release rst_n only
-once the supply has settled.
+start-up included. The calibrate bench gives 776.0 to 836.1 ns at the locked
+corners and 776.1 to 836.0 ns at the crossings, with bias_ok 102.4 to
+162.6 ns and 100.1 to 155.7 ns after reset release (calibrate, clean-clone
+CI run of commit 108b134, hand-drawn core). On a slow supply ramp (10 us)
+bias_ok rises with every bias output within 3.25 to 4.07% of its final value
+at the locked corners and 1.32 to 3.50% at the crossings (startup, same run),
+inside the 5% that bias_ok_settled allows.
 
 Calibration and the held code
 -----------------------------
@@ -446,5 +448,5 @@ in the caption.
 .. figure:: mt_core.png
 
    The drawn core: the junction pair, both amplifier stages and the DAC array
-   (18,387 um2, zero DRC errors and an LVS match in the run above). Drawn
+   (6,975 um2, zero DRC errors and an LVS match in the clean-clone CI run of commit 108b134). Drawn
    from build/mt_core.gds by tools/layout_png.py (``make layout-png``).

@@ -193,37 +193,96 @@ amplifier still has its gain and bandwidth there, so it is only watched.
 Drawn core
 ~~~~~~~~~~
 
-layout/mt_core.tcl places the kit's devices row by row and reads their sizes
-from the netlists in build/, so a size change reaches the layout with the next
-``make layout``. The two npn13G2 cells come from the kit's GDS, side by side in
-the same orientation with the same ties. Both stages are ABBA with dummies,
-each load pair is interdigitated with dummy bars at the row ends, and the 64
-units with the DAC's four reference and four pedestal-mirror devices form an
-8 by 10 common-centroid grid inside a ring of dummies. The pedestal sinks sit
-as a matched pair beside stage 1. Every port and the probed nets trim_p and
-trim_n are labelled on Metal3 at the core's edge. Each net's tracks run in
-bands above and below its own row on Metal3 and meet on a Metal4 trunk; the
-fast nets (trim, out, bb and the junction nodes) have trunks over the
-amplifier rows, at least 1.5 um from any other fast trunk. Magic writes rppd
-without EXTBlock, so tools/extblock.py adds it to each rppd cell in the GDS.
+layout/mt_core.tcl draws the core by hand over layout/draw.tcl, which holds
+only drawing primitives (rectangles, wires, via stacks, a kit cell placed
+with its size from build/, taps and poly dummies). Every wire is drawn with
+its own coordinates, and nothing in the script picks tracks. The amplifier
+is four columns mirrored about x = 0, the P halves outside and the N halves
+inside. A column stacks a stage 1 half, a stage 2 half beside its R1 bar and
+the R2 bar above, so each trim net stays in its own column and joins its
+twin on a short strap. Both stages are ABBA with dummies and the loads are
+interdigitated. The neutralisation caps sit as mirrored pairs over the
+amplifier, the tie switches as a mirror image directly under stage 1's pair,
+and the junction pair below them, side by side in the same orientation. The
+trim_p switches stand in one row under the trim_n switches, each bit's pair
+on the same x, and the switch sizes are unchanged, so the on switch stays in
+triode. The 64 units with the four reference and four pedestal-mirror
+devices keep their 8 by 10 common-centroid grid in a ring of dummies, and
+each bit takes whole columns where it can (unit5 the outer four, unit4 the
+next two), so its drains meet on straight Metal4 lanes. The fast-path
+devices (both stages, the switches, the pedestal sinks and the units) are
+drawn with 30% of the kit cell's diffusion contacts, which cut stage 1's
+drain coupling from 1.85 to 0.58 fF on one half. The extraction is of
+capacitance only, so the contacts' added resistance (about 1 ohm at stage
+1's sources, an estimate that was not simulated) is not in any figure.
+Magic writes rppd without EXTBlock, so tools/extblock.py adds it to each
+rppd cell in the GDS.
 
-Every dummy, MOS and resistor alike, is drawn as its device's poly alone
-and left floating, inside the same well and at the same pitch as the
-devices beside it. Each device is its own kit cell with its own diffusion,
-so a dummy never shared diffusion with its neighbour and what it gives them
-is the poly pattern and the well edge. Drawn as transistors, the 75 MOS
-dummies came out of the extraction as devices with every terminal on one
-net, and ngspice evaluated them at every step: they were 75 of the core's
-308 MOS and a quarter of the CPU time of every whole-chain run (calibrate
-at tt, 124 against 93 s of analysis on the same deck with them taken out,
-same done time and code). With poly dummies DRC and LVS still pass, the
-core's bandwidth at slow_cold went from 602.0 to 602.8 MHz (bandwidth),
-and calibrate at tt gives the same done time (756.1 ns) and code (26). At
-the five crossings of signoff/crossings.toml the core's own bandwidth deck
-(core_bandwidth, run once with those corners outside CI) gives 653.5 MHz at
-tt_wcs_low_cold, the lowest, to 915.5 MHz at fast_low_hot.
+The core is 75.1 by 92.9 um (6,975 um2, against 20,264 um2 for the row
+placer). The wiring capacitance of each net below is the sum of every Cw
+element that touches it in the extracted netlist, coupling included
+(``signoff extract signoff/mt_core.toml mt_core``, then ``awk '/^Cw/'`` over
+the netlist, at commit 108b134). The core's own bandwidth deck gives 876.1,
+725.7, 839.9 and 946.3 MHz at tt, slow_cold, slow_hot and fast_cold
+(``signoff sim signoff/mt_core.toml bandwidth --corner CORNER``), where the
+row placer gave 770.7, 635.9, 736.3 and 839.0 MHz.
 
-The extraction costs about 23% of the schematic's bandwidth at every corner
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Row placer (fF)
+     - Drawn by hand (fF)
+   * - trim_p, trim_n
+     - 26.48, 30.52
+     - 16.20, 16.31
+   * - out_p, out_n
+     - 9.17, 9.31
+     - 4.65, 5.99
+   * - bb_p, bb_n
+     - 7.40, 15.48
+     - 4.79, 4.88
+   * - gate_p, gate_n
+     - 13.02, 10.49
+     - 8.90, 8.83
+   * - unit0, unit1, unit2
+     - 9.26, 11.06, 12.79
+     - 6.10, 6.53, 11.18
+   * - unit3, unit4, unit5
+     - 18.27, 22.56, 33.57
+     - 14.51, 14.64, 19.32
+   * - unit_round
+     - 9.14
+     - 4.72
+
+The plan allows 10 fF on each trim net, and three attempts after the first
+hand-drawn cut (16.73 and 16.74 fF, 722.0 MHz at slow_cold) left it at
+16.2 fF:
+
+1. The eight Metal4 lanes of the array's two middle columns were 0.6 um
+   apart and coupled unit2 to unit3 by 10.3 fF and to unit1 by 8.5 fF. They
+   are now 1.3 um apart with the long unit3 lanes outermost, the Metal5 links
+   1 um apart, and the trim strips run over the switch rows, so the drain
+   risers are 0.6 um long. unit1 fell from 18.60 to 6.53 fF and unit2 from
+   22.16 to 11.18 fF, trim_p and trim_n stayed at 16.74 and 16.45 fF, and
+   slow_cold gave 724.0 MHz.
+2. trim_n's Metal5 run moved 0.8 um above the straps, clear of trim_p's
+   strap (16.66 and 16.32 fF, 724.5 MHz).
+3. trim_p's Metal4 link joins only the P columns' inner drains, and trim_p
+   leaves for the DAC on the right column's strap (16.20 and 16.31 fF,
+   725.7 MHz).
+
+In a scratch extraction with the wire to the switch rows cut (LVS fails
+there, so these are the extractor's sums on each side), the amplifier alone
+carries 10.3 fF on trim_p and 9.9 fF on trim_n, of which about 1 fF a
+column is tail_1's coupling inside stage 1 and 2.0 fF the bottom plate of
+one neutralisation cap. The switch drains add 4.3 fF, mostly their own
+coupling to the unit nets. So the switches cannot bring trim below about
+14.5 fF wherever they stand, and the rest must come from inside the
+amplifier (stage 1's drain columns, the caps' plates or the ABBA
+cross-link). The row stays in signoff/pending.
+
+With the row placer the extraction cost about 23% of the schematic's bandwidth at every corner
 (``signoff run signoff/mt_core.toml`` against ``signoff sim
 signoff/mt_core.toml bandwidth --schematic``, same netlists, schematic without
 wire loads): 764 against 998 MHz at tt and 604 against 782 MHz at slow_cold.
@@ -1160,6 +1219,56 @@ CI time
    both slow corners (worst 7.48 and 6.00 mV), and trim_other_end went from
    30 and 27 of 40 to 25 and 24 of 40 (worst 35.0 and 37.3 mV) on the new
    draws, with the same circuit; that row was open before and stays open.
+
+   The two searches and the cascoded reference undid this. In the
+   clean-clone CI run of commit d6c331c a trim sample took 3.4 CPU minutes
+   (about 140 s of calibration and 90 s of sweeps), and with the crossings on
+   eight cores beside the receive chain 16 runs shared the eight cores, so
+   the four links at -25 dBm were stopped at their 20-minute time-out. A
+   sixth attempt: the crossings run on two cores, the held sweeps cover
+   ±8 uA and the mid-code sweep ±32 uA (largest trips seen 1.6 and 22.3 uA),
+   the start-up transients end 600 ns after their ramp and calibrate at
+   1.1 us, and every run prints its own CPU time. A trim sample then took
+   2.5 CPU minutes (80 samples, 202.7 CPU minutes) in the clean-clone run of
+   commit 108b134 (no sample was compared at both sweep widths). But there
+   the links at -25 dBm were stopped at their 40-minute time-out too. The
+   one link that ended (1.244 Gb/s at tt) took 19.7 CPU minutes for 31,654
+   time points, 37 ms a point against about 11 ms in the run of commit
+   bb87a88, so a 622 Mb/s link needs about 39 CPU minutes, and the run was
+   stopped after 96 minutes with the links at -30 and -15 dBm still going.
+   The link's time-out is now 60 minutes. Two trials were not kept: the
+   feed units as fingered devices (below), and the swing bench at
+   trtol 0.4 with steps up to 500 ps outside the carrier, which took 698
+   against 436 CPU seconds at tt and moved the swing from 433.0 to 427.5 mV.
+   ci_time stays open, and a cheaper whole-chain time point (fewer devices in
+   mt_bias) is the next step.
+
+Hand-drawn core, first builds
+   Reused Tcl variables in one long script (x_gate, y_top, y_out) silently
+   moved later wires and labels, and one vdd Metal5 line ran out to the last
+   switch gate and shorted sink_ref to vdd; each section now has its own
+   names. A Tcl expr ternary returned the key "00" as the number 0 and broke
+   an array lookup in the gate-driver loop, so the keys are chosen with
+   lassign and if. LVS caught a vss Metal1 vertical over XR2's contact heads,
+   which joined bb_n to ibias_n, MIM bottom-plate tabs drawn beside the plates
+   instead of on them, a tail tap strip that stopped short of the vss rail,
+   and, in the first attempt on the unit lanes, unit1's lane running beside
+   unit_round's riser (the two links swapped places). DRC asked for wire ends
+   0.05 um past every via, pads where a via alone fell under the minimum
+   metal area, more room between the stage 2 dummies and the R1 bars, and a
+   substrate tap strip under stage 1.
+
+Feed units as fingered devices
+   mt_bias has 421 devices, 282 of them the 0.5/0.5 um feed units, and each
+   is evaluated at every step. Drawn as one device of as many fingers per
+   array, with the units' own diffusion areas and perimeters, the reference
+   gave the same currents (bias_supply at tt, 52.75 uA and 1.26%) and
+   calibrate at tt the same done time, 79 against 90 s, and the kit's
+   mismatch sigma falls with the square root of the total area, so the draws
+   were as wide. But the startup bench's start from zero supply then
+   stopped at 35 ns at tt with "timestep too small" in the Vbe/R loop's
+   junction (``signoff sim signoff/mirrortrim.toml startup --corner tt``),
+   so the units are single devices again.
 
 Trim sweeps read their code back
    With ideal selectors handing the code to the DAC, nothing showed which

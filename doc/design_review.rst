@@ -415,3 +415,38 @@ output are open and are listed in signoff/pending.
      - minor
      - Every trip sweep of the trim bench starts from a far end.
      - trim_yield, trim_other_end and residual_offset rows
+   * - The extracted core kept 602.8 MHz at slow_cold against 782 MHz on the
+       schematic, and the same lost bandwidth made the falling crossing after
+       an overload late enough to lose a bit at -15 dBm at slow_cold.
+       trim_p and trim_n carried 25.6 and 29.9 fF of wiring, and the DAC's
+       unit nets hung on them through the on switches in triode.
+     - serious
+     - The core is drawn by hand with the trim nets inside their own
+       amplifier columns, short mirror-symmetric fast nets and short unit
+       lanes. The trim nets keep 16.2 and 16.3 fF against the plan's 10 fF,
+       which stays open.
+     - bandwidth_drawn row (core_bandwidth bench, at least 660 MHz at every
+       corner, signoff/mt_core.toml) and strong_signal row (link at -15 dBm)
+   * - The layout script had grown a row placer and a trunk router (channel,
+       trunks_over, nearest_trunk, riser), and the trunks carried the fast
+       nets' wiring.
+     - serious
+     - layout/mt_core.tcl places the kit's devices and draws every wire
+       where it runs, over a file of drawing primitives only.
+     - the layout script, and DRC, LVS and the planted layout fault in
+       signoff/mt_core.toml
+   * - CI took 46.6 to 50.5 minutes on eight cores, over the 40 allowed, and
+       the run times in the README were wall minutes.
+     - serious
+     - Every run prints its own CPU time, the README gives it a bench at a
+       time, the crossings take two cores beside the receive chain, and the
+       trim's sweeps and the start-up and calibrate transients are shorter.
+       CI is still over 40 minutes and stays open.
+     - the CPU-time table in the README (``make run-times``)
+   * - make demo printed every row on link.bit_errors at the demo's own
+       sweep point, so a new user read the -30 and -15 dBm rows as met at
+       -25 dBm.
+     - minor
+     - The demo prints only the -25 dBm run's own figures, and says first
+       how long it takes.
+     - make demo (tools/demo_figures.py and its tests)

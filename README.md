@@ -28,7 +28,7 @@ mt_cal holds mute and tie high from reset. After bias_ok it settles the chain fo
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone of commit bb87a88 with an empty HOME, eight cores), which runs `signoff run` on each configuration. The whole-chain rows simulate the drawn core from its capacitance extraction, with mt_bias, mt_slicer and the input network as schematics (signoff's table calls these runs "on the schematic" because those blocks are not drawn). The model rows come from the real-number model, whose parameters the model bench fits from runs of the whole chain at the same corner. `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one figure. The datasheet (doc/datasheet.rst) lists every figure with its source and run.
+The receive chain has had no complete CI run since the two searches and the hand-drawn core (see the CI time below), so the tables below still give the last complete one. Every figure below comes from one CI run (`.ci/run` on a clean clone of commit bb87a88 with an empty HOME, eight cores), which runs `signoff run` on each configuration. The whole-chain rows simulate the drawn core from its capacitance extraction, with mt_bias, mt_slicer and the input network as schematics (signoff's table calls these runs "on the schematic" because those blocks are not drawn). The model rows come from the real-number model, whose parameters the model bench fits from runs of the whole chain at the same corner. `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one figure. The datasheet (doc/datasheet.rst) lists every figure with its source and run.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -61,9 +61,9 @@ The project adds rows of its own:
 | Worst output when bias_ok rises, 10 ns / 10 us ramp (at most 5%), bias_ok_settled | 0.45 / 20.0%, not met | 0.39 / 16.0%, not met | 0.61 / 14.3%, not met | 0.37 / 23.5%, not met | startup |
 | Trim held at the other end of 0 to 85 C within 12 mV (39 of 40), trim_other_end | | 25 of 40, not met | 24 of 40, not met | | trim |
 
-The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach. done comes 716.1 to 776.1 ns after reset release and bias_ok 91.4 to 154.8 ns after it, and the reference settles within 55.7 to 145.5 ns. bias_ok on the 10 us ramp misses there too (9.1 to 23.7%).
+Later runs on the hand-drawn core (clean-clone CI run of commit 108b134, stopped before the links ended) give these rows, each from its run's own log: trim_yield and trim_other_end 40 of 40 at slow_cold and slow_hot (worst 2.57 mV where trimmed, 7.47 and 7.66 mV at the other end), done 776.0 to 836.1 ns and bias_ok 102.4 to 162.6 ns after reset release (calibrate), and bias_ok_settled 3.25 to 4.07% on the 10 us ramp (startup). The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach, and it ended SIGNOFF PASS in that run: done comes 776.1 to 836.0 ns after reset release and bias_ok 100.1 to 155.7 ns after it, and bias_ok on the 10 us ramp rises with every output within 1.32 to 3.50%.
 
-The drawn core (signoff/mt_core.toml, SIGNOFF PASS) has zero DRC errors and an LVS match, its area is 18,387 um2, and the bandwidth through its extraction is 787.7, 613.2, 695.5 and 908.5 MHz at tt, slow_cold, slow_hot and fast_cold. Its picture is doc/mt_core.png, drawn by tools/layout_png.py (`make layout-png`).
+The drawn core (signoff/mt_core.toml) ended SIGNOFF PASS in the clean-clone CI run of commit 108b134, with zero DRC errors, an LVS match and its planted layout fault caught. It is drawn by hand in layout/mt_core.tcl, its area is 6,975 um2 (75.1 by 92.9 um), and the bandwidth through its extraction is 876.1, 725.7, 839.9 and 946.3 MHz at tt, slow_cold, slow_hot and fast_cold, which meets both the specification's 600 MHz and the project's bandwidth_drawn row of 660 MHz. trim_p and trim_n carry 16.2 and 16.3 fF of wiring against the plan's 10 fF (trim_wiring in signoff/pending). Its picture is doc/mt_core.png, drawn by tools/layout_png.py (`make layout-png`).
 
 The model's sensitivity sweep from -35 to -15 dBm and its calibration over swept offsets are in doc/model_results.rst, with the cases where the model and the transistors disagree. The four planted faults (stage 1's inputs swapped, a slipped capacitor in the input match that moves the model's sensitivity, a load bar on the wrong side of the layout, and a search that keeps a wrong bit) are each caught in that run.
 
@@ -97,30 +97,32 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 | `make datasheet-table SIGNOFF_RUN=DIR` | Writes doc/datasheet_figures.rst from the reports of a whole signoff run |
 | `make run-times SIGNOFF_RUN=DIR` | Prints each bench's runs and CPU minutes in a whole signoff run, from the logs in its run folders |
 
-Every run prints its own CPU time. Each deck ends with ngspice's `rusage totalcputime`, which writes `Total CPU time (seconds) = ...` into its run.log, and each command bench ends its command.log with `# BENCH bench took W s, C CPU s`. `make run-times SIGNOFF_RUN=DIR` (tools/run_times.py) adds these up for each bench, and it fails on any run whose log gives no CPU time.
+Every run prints its own CPU time. Each deck ends with a shell line that runs tools/cpu_seconds.sh, which writes the ngspice process's CPU time (`Total CPU time (seconds) = ...`) into its run.log, because the ngspice built here reports only elapsed time through `rusage`. Each command bench ends its command.log with `# BENCH bench took W s, C CPU s`. `make run-times SIGNOFF_RUN=DIR` (tools/run_times.py) adds these up for each bench, and it fails on any run whose log gives no CPU time.
 
-The table below comes from the clean-clone CI run of commit a303f5a (`.ci/run`, empty HOME, eight cores). Its decks did not print their CPU time yet, so each run's CPU time was taken by sampling the CPU time of the processes in its run folder once a second (ngspice, Verilator and the benches' own scripts, not signoff itself). The table holds every run that had started 86 minutes after the sign-off runs began, six links still running with the CPU time they had used by then. The other 69 dac runs, the project's bias rows and the planted faults were still to come. Each run is one ngspice thread, except the model bench, which runs two decks side by side.
+CI is over the 40 minutes that the project allows and over the 120 minutes that a CI run may take (ci_time in signoff/pending). In the clean-clone CI run of commit 108b134 (`.ci/run`, empty HOME, eight cores) the four links at -25 dBm were stopped at their 40-minute time-out, and the run was stopped after 96 minutes with the links at -30 and -15 dBm still running, so that run gives no verdict for the receive chain. mt_core and the crossings ended SIGNOFF PASS in it. The table lists the runs that had ended by then, each from its own log, with the sums that tools/run_times.py makes.
 
-| Configuration | Bench | Runs | CPU minutes in all | Longest run (CPU minutes) |
+| Configuration | Bench | Runs ended | CPU minutes in all | Longest run (CPU minutes) |
 | --- | --- | --- | --- | --- |
-| mirrortrim | trim | 80 | 245.3 | 4.2 |
-| mirrortrim | link | 13 | 187.9 | 18.0 |
-| mirrortrim | model | 4 | 49.0 | 13.3 |
-| crossings | startup | 5 | 47.6 | 9.8 |
-| mirrortrim | startup | 4 | 40.3 | 11.2 |
-| mirrortrim | swing | 4 | 33.9 | 9.3 |
-| mirrortrim | dac | 18 | 10.8 | 0.9 |
-| crossings | calibrate | 5 | 9.9 | 2.2 |
-| mirrortrim | calibrate | 4 | 9.0 | 2.5 |
-| crossings | bias_ok | 20 | 2.7 | 0.2 |
-| mirrortrim | logic | 1 | 1.8 | 1.8 |
-| mirrortrim | bandwidth | 4 | 1.0 | 0.3 |
-| crossings | bias_supply | 5 | 0.9 | 0.3 |
+| mirrortrim | trim | 80 | 202.7 | 3.2 |
+| crossings | startup | 5 | 48.1 | 10.6 |
+| mirrortrim | model | 4 | 43.3 | 11.3 |
+| mirrortrim | startup | 4 | 38.5 | 9.8 |
+| mirrortrim | swing | 4 | 29.7 | 7.9 |
+| mirrortrim | link | 1 | 19.7 | 19.7 |
+| mirrortrim | flow | 1 | 8.6 | 8.6 |
+| crossings | calibrate | 5 | 7.9 | 1.8 |
+| mirrortrim | calibrate | 4 | 6.8 | 1.8 |
+| mirrortrim | dac | 4 | 2.4 | 0.7 |
+| mirrortrim | logic | 1 | 2.3 | 2.3 |
+| crossings | bias_ok | 20 | 2.2 | 0.2 |
+| mirrortrim | bandwidth | 4 | 0.9 | 0.3 |
+| mt_core | bandwidth | 4 | 0.9 | 0.2 |
+| crossings | bias_supply | 5 | 0.6 | 0.1 |
 | mirrortrim | noise | 4 | 0.6 | 0.2 |
 | mirrortrim | reset | 1 | 0.0 | 0.0 |
-| all | | 172 | 640.7 | |
+| all | | 151 | 415.2 | |
 
-That run cannot meet the 40 minutes that the project allows. It ran the crossings on eight cores beside the receive chain, so 16 runs shared the eight cores for the first 18 minutes, and the four links at -25 dBm were stopped at their 20-minute limit after 11.4 to 11.7 CPU minutes. The crossings now run on two cores. The trim's 80 samples take 38% of the CPU time: a sample spent about 140 s in its calibration transient and 90 s in its three trip-point sweeps, which now cover ±8 uA at the held codes and ±32 uA at mid code.
+The two searches and the cascoded reference made every whole-chain time point cost about three times as much as in the run of commit bb87a88, where a 622 Mb/s link took at most 11.9 minutes. mt_bias now holds 421 devices, 282 of them feed units, and ngspice spends nearly all of each point evaluating devices. The one link that ended (1.244 Gb/s at tt) took 19.7 CPU minutes for 31,654 time points, 37 ms a point, so a link at 622 Mb/s needs about 39 CPU minutes, and the 12 of them about 470 of the run's more than 900 CPU minutes. The crossings run on two cores beside the receive chain. signoff starts the locked rows first, so the links at -30 and -15 dBm start after the 80 trim samples, about 65 minutes in.
 
 ## Layout of the tree
 
@@ -128,7 +130,7 @@ That run cannot meet the 40 minutes that the project allows. It ran the crossing
 | --- | --- |
 | `xschem/` | Leaf cells: mt_detector, mt_amp, mt_dac, mt_bias, mt_slicer |
 | `spice/` | Upper levels: mt_frontend, mt_core, mirrortrim |
-| `layout/` | The core's Magic script and its placement and wiring procedures |
+| `layout/` | The core's Magic script, drawn by hand, and its drawing primitives |
 | `rtl/` | mt_cal and its d_cosim wrapper |
 | `model/` | The real-number model of the receive chain and its parameters at each corner, generated by `make model-params` |
 | `flow/` | mt_cal through the kit's stock OpenROAD flow |
