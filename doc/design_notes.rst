@@ -1263,12 +1263,16 @@ Feed units as fingered devices
    is evaluated at every step. Drawn as one device of as many fingers per
    array, with the units' own diffusion areas and perimeters, the reference
    gave the same currents (bias_supply at tt, 52.75 uA and 1.26%) and
-   calibrate at tt the same done time, 79 against 90 s, and the kit's
+   calibrate at tt the same done time, 79 against 90 s. A short link with
+   the carrier on for most of its time (tt, -25 dBm, 36 bits at 4.976 Gb/s,
+   ``link --corner tt --at rate_mbps=4976``, 12,320 time points) took 283
+   against 425 CPU seconds, a third less. The kit's
    mismatch sigma falls with the square root of the total area, so the draws
    were as wide. But the startup bench's start from zero supply then
    stopped at 35 ns at tt with "timestep too small" in the Vbe/R loop's
    junction (``signoff sim signoff/mirrortrim.toml startup --corner tt``),
-   so the units are single devices again.
+   so the units are single devices again until that start converges with
+   them.
 
 Trim sweeps read their code back
    With ideal selectors handing the code to the DAC, nothing showed which
