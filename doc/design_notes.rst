@@ -1271,8 +1271,12 @@ Feed units as fingered devices
    were as wide. But the startup bench's start from zero supply then
    stopped at 35 ns at tt with "timestep too small" in the Vbe/R loop's
    junction (``signoff sim signoff/mirrortrim.toml startup --corner tt``),
-   so the units are single devices again until that start converges with
-   them.
+   so the units are single devices again. A trial outside the committed
+   netlists fingered only the pumped and replica feeds and the ratio groups
+   (MPP, MPN, MR5 to MR1, 246 devices left) and kept MPFD, MPE and MPD as
+   units, and the startup bench converged in all three cases at tt (settle
+   77.6 ns, 3.25% on the 10 us ramp, 388 CPU seconds). It has not run at the
+   other corners or in a whole CI run, so it is not taken yet.
 
 Trim sweeps read their code back
    With ideal selectors handing the code to the DAC, nothing showed which
