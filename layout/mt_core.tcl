@@ -215,19 +215,25 @@ set g [gate_y XMTS]
 set y_bb [expr {$g - 2.9}]
 set y_tie_tap [expr {$y_tie + 2.4}]
 
+# A switch column up to its gate link: gate_p on Metal2 to its Metal4 link,
+# gate_n on Metal3, so the two links never share a layer
+proc gate_rise {x y net} {
+    global y_gate_p y_gate_n
+    if {$net eq "gate_p"} {
+        vwire metal2 $x $y $y_gate_p
+        stack $x $y_gate_p 2 4
+    } else {
+        via via2 $x $y
+        pad metal2 $x $y
+        vwire metal3 $x $y $y_gate_n
+    }
+}
+
 # series switches: bb on the outer columns, the gate in the middle
-foreach {inst bb gate_net gate_layer} {XMTS bb_p gate_p 4 XMTSD bb_n gate_n 3} {
+foreach {inst gate_net} {XMTS gate_p XMTSD gate_n} {
     lassign [columns $inst] c0 c1 c2
     foreach cx [list $c0 $c2] {vwire metal2 $cx [tap_column $inst $cx] $y_bb}
-    set vy [tap_column $inst $c1]
-    if {$gate_layer == 4} {
-        vwire metal2 $c1 $vy $y_gate_p
-        stack $c1 $y_gate_p 2 4
-    } else {
-        via via2 $c1 $vy
-        pad metal2 $c1 $vy
-        vwire metal3 $c1 $vy $y_gate_n
-    }
+    gate_rise $c1 [tap_column $inst $c1] $gate_net
 }
 vwire metal2 -1.6 [tap_gate XMTS -1.6] [expr {$g - 1.1}]
 via via2 -1.6 [expr {$g - 1.1}]
@@ -235,18 +241,10 @@ vwire metal2 1.6 [tap_gate XMTSD 1.6] [expr {$g - 1.7}]
 stack 1.6 [expr {$g - 1.7}] 2 5
 
 # hold switches: bb on the inner column, the gate on the outer one
-foreach {inst bb gate_net jog} {XMTHD bb_p gate_n -0.6 XMTH bb_n gate_p 0.6} {
+foreach {inst gate_net} {XMTHD gate_n XMTH gate_p} {
     lassign [lsort -real -command [list closer 0] [columns $inst]] inner far
     vwire metal2 $inner [tap_column $inst $inner] $y_bb
-    set vy [tap_column $inst $far]
-    if {$gate_net eq "gate_p"} {
-        vwire metal2 $far $vy $y_gate_p
-        stack $far $y_gate_p 2 4
-    } else {
-        via via2 $far $vy
-        pad metal2 $far $vy
-        vwire metal3 $far $vy $y_gate_n
-    }
+    gate_rise $far [tap_column $inst $far] $gate_net
 }
 vwire metal2 -5.6 [tap_gate XMTHD -5.0 -0.6] [expr {$g - 2.4}]
 stack -5.6 [expr {$g - 2.4}] 2 5
