@@ -83,7 +83,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 
 | Command | What it does |
 | --- | --- |
-| `make demo` | Netlists the schematics, draws the core, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s. It then prints that run's own figures (bit errors, power, latency and the largest carrier step, read from the run's logs by tools/demo_figures.py) and writes the eye at the slicer input to build/demo/eye_tt.png. signoff sim's own table goes to build/demo.log, because it would show the -30 and -15 dBm rows at -25 dBm. The run takes about 13 minutes on one core |
+| `make demo` | Netlists the schematics, draws the core, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s. It then prints that run's own figures (bit errors, power, latency and the largest carrier step, read from the run's logs by tools/demo_figures.py) and writes the eye at the slicer input to build/demo/eye_tt.png. signoff sim's own table goes to build/demo.log, because it would show the -30 and -15 dBm rows at -25 dBm. The run takes about 40 minutes on one core, since a link at 622 Mb/s now needs about 39 CPU minutes |
 | `make test` | CI's command: the measurement tests, the RTL test of mt_cal and `signoff run` on every configuration, the crossings beside the receive chain |
 | `make layout` | Runs layout/mt_core.tcl in Magic and writes build/mt_core.gds and the core's schematic netlist |
 | `make layout-png` | Draws doc/mt_core.png from build/mt_core.gds with tools/layout_png.py |
