@@ -1234,8 +1234,9 @@ CI time
    the links at -25 dBm were stopped at their 40-minute time-out too. The
    one link that ended (1.244 Gb/s at tt) took 19.7 CPU minutes for 31,654
    time points, 37 ms a point against about 11 ms in the run of commit
-   bb87a88, so a 622 Mb/s link needs about 39 CPU minutes, and the run was
-   stopped after 96 minutes with the links at -30 and -15 dBm still going.
+   bb87a88, so a 622 Mb/s link needs about 39 CPU minutes. The ngspice
+   runs still going at 96 minutes were stopped from outside the run, which
+   then ended at 111.5 minutes with SIGNOFF FAIL for the receive chain.
    The link's time-out is now 60 minutes. Two trials were not kept: the
    feed units as fingered devices (below), and the swing bench at
    trtol 0.4 with steps up to 500 ps outside the carrier, which took 698
@@ -1257,6 +1258,16 @@ Hand-drawn core, first builds
    0.05 um past every via, pads where a via alone fell under the minimum
    metal area, more room between the stage 2 dummies and the R1 bars, and a
    substrate tap strip under stage 1.
+
+Input swap fault against the hand-drawn script
+   The planted fault stage1_inputs_swapped patches mt_amp's schematic and
+   the layout script alike, and its layout hunk was written against the row
+   placer's stage 1 row, so it no longer applies (faults check of the
+   clean-clone run of commit 108b134). A first redraw on a copy sent the P
+   columns' gates down on Metal3 and the N columns' on Metal4, but the longer
+   Metal3 gate_n line met the tie's gate_p and LVS found the two gates
+   merged, with a Metal4 end-cap DRC error besides. The patch still has to
+   be redrawn against the new script.
 
 Feed units as fingered devices
    mt_bias has 421 devices, 282 of them the 0.5/0.5 um feed units, and each

@@ -61,7 +61,7 @@ The project adds rows of its own:
 | Worst output when bias_ok rises, 10 ns / 10 us ramp (at most 5%), bias_ok_settled | 0.45 / 20.0%, not met | 0.39 / 16.0%, not met | 0.61 / 14.3%, not met | 0.37 / 23.5%, not met | startup |
 | Trim held at the other end of 0 to 85 C within 12 mV (39 of 40), trim_other_end | | 25 of 40, not met | 24 of 40, not met | | trim |
 
-Later runs on the hand-drawn core (clean-clone CI run of commit 108b134, stopped before the links ended) give these rows, each from its run's own log: trim_yield and trim_other_end 40 of 40 at slow_cold and slow_hot (worst 2.57 mV where trimmed, 7.47 and 7.66 mV at the other end), done 776.0 to 836.1 ns and bias_ok 102.4 to 162.6 ns after reset release (calibrate), and bias_ok_settled 3.25 to 4.07% on the 10 us ramp (startup). The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach, and it ended SIGNOFF PASS in that run: done comes 776.1 to 836.0 ns after reset release and bias_ok 100.1 to 155.7 ns after it, and bias_ok on the 10 us ramp rises with every output within 1.32 to 3.50%.
+Later runs on the hand-drawn core (clean-clone CI run of commit 108b134, whose links did not end) give these rows, each from its run's own log: trim_yield and trim_other_end 40 of 40 at slow_cold and slow_hot (worst 2.57 mV where trimmed, 7.47 and 7.66 mV at the other end), done 776.0 to 836.1 ns and bias_ok 102.4 to 162.6 ns after reset release (calibrate), and bias_ok_settled 3.25 to 4.07% on the 10 us ramp (startup). The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach, and it ended SIGNOFF PASS in that run: done comes 776.1 to 836.0 ns after reset release and bias_ok 100.1 to 155.7 ns after it, and bias_ok on the 10 us ramp rises with every output within 1.32 to 3.50%.
 
 The drawn core (signoff/mt_core.toml) ended SIGNOFF PASS in the clean-clone CI run of commit 108b134, with zero DRC errors, an LVS match and its planted layout fault caught. It is drawn by hand in layout/mt_core.tcl, its area is 6,975 um2 (75.1 by 92.9 um), and the bandwidth through its extraction is 876.1, 725.7, 839.9 and 946.3 MHz at tt, slow_cold, slow_hot and fast_cold, which meets both the specification's 600 MHz and the project's bandwidth_drawn row of 660 MHz. trim_p and trim_n carry 16.2 and 16.3 fF of wiring against the plan's 10 fF (trim_wiring in signoff/pending). Its picture is doc/mt_core.png, drawn by tools/layout_png.py (`make layout-png`).
 
@@ -99,7 +99,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 
 Every run prints its own CPU time. Each deck ends with a shell line that runs tools/cpu_seconds.sh, which writes the ngspice process's CPU time (`Total CPU time (seconds) = ...`) into its run.log, because the ngspice built here reports only elapsed time through `rusage`. Each command bench ends its command.log with `# BENCH bench took W s, C CPU s`. `make run-times SIGNOFF_RUN=DIR` (tools/run_times.py) adds these up for each bench, and it fails on any run whose log gives no CPU time.
 
-CI is over the 40 minutes that the project allows and over the 120 minutes that a CI run may take (ci_time in signoff/pending). In the clean-clone CI run of commit 108b134 (`.ci/run`, empty HOME, eight cores) the four links at -25 dBm were stopped at their 40-minute time-out, and the run was stopped after 96 minutes with the links at -30 and -15 dBm still running, so that run gives no verdict for the receive chain. mt_core and the crossings ended SIGNOFF PASS in it. The table lists the runs that had ended by then, each from its own log, with the sums that tools/run_times.py makes.
+CI is over the 40 minutes that the project allows and near the 120 minutes that a CI run may take (ci_time in signoff/pending). In the clean-clone CI run of commit 108b134 (`.ci/run`, empty HOME, eight cores) the four links at -25 dBm were stopped at their 40-minute time-out, the ngspice runs still going at 96 minutes were stopped from outside the run, so the links at -30 and -15 dBm and 10 dac samples gave no value, and the run ended at 111.5 minutes with SIGNOFF FAIL for the receive chain. Its faults check failed too, because the stage1_inputs_swapped patch no longer applies to the hand-drawn layout script. mt_core and the crossings ended SIGNOFF PASS in it. The table lists the runs that had ended at 96 minutes, each from its own log, with the sums that tools/run_times.py makes.
 
 | Configuration | Bench | Runs ended | CPU minutes in all | Longest run (CPU minutes) |
 | --- | --- | --- | --- | --- |
