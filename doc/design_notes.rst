@@ -1262,32 +1262,102 @@ Hand-drawn core, first builds
 Input swap fault against the hand-drawn script
    The planted fault stage1_inputs_swapped patches mt_amp's schematic and
    the layout script alike, and its layout hunk was written against the row
-   placer's stage 1 row, so it no longer applies (faults check of the
+   placer's stage 1 row, so it no longer applied (faults check of the
    clean-clone run of commit 108b134). A first redraw on a copy sent the P
-   columns' gates down on Metal3 and the N columns' on Metal4, but the longer
-   Metal3 gate_n line met the tie's gate_p and LVS found the two gates
-   merged, with a Metal4 end-cap DRC error besides. The patch still has to
-   be redrawn against the new script.
+   columns' gates down on Metal3 and the N columns' on Metal4, but the N
+   columns' Metal4 risers met the Metal4 pad of XCN1N's top plate (gate_n),
+   and LVS found the two gates merged, with a Metal4 end-cap DRC error
+   besides. The patch now taps each N column's gate one drain column further
+   in, 0.89 um clear of that pad, and runs the Metal3 gate_n line out to the
+   P columns. On a patched copy ``signoff run signoff/mt_core.toml -j 2``
+   gives DRC and LVS clean, and ``signoff sim signoff/mirrortrim.toml swing
+   --corner tt`` gives -429.83 mV, so the swing row fails as it must. The
+   patched core's bandwidth falls to 290 to 440 MHz, because the
+   neutralisation caps then join each stage 1 gate to its own drain and act
+   as Miller capacitors.
 
 Feed units as fingered devices
-   mt_bias has 421 devices, 282 of them the 0.5/0.5 um feed units, and each
-   is evaluated at every step. Drawn as one device of as many fingers per
-   array, with the units' own diffusion areas and perimeters, the reference
-   gave the same currents (bias_supply at tt, 52.75 uA and 1.26%) and
-   calibrate at tt the same done time, 79 against 90 s. A short link with
-   the carrier on for most of its time (tt, -25 dBm, 36 bits at 4.976 Gb/s,
-   ``link --corner tt --at rate_mbps=4976``, 12,320 time points) took 283
-   against 425 CPU seconds, a third less. The kit's
-   mismatch sigma falls with the square root of the total area, so the draws
-   were as wide. But the startup bench's start from zero supply then
-   stopped at 35 ns at tt with "timestep too small" in the Vbe/R loop's
-   junction (``signoff sim signoff/mirrortrim.toml startup --corner tt``),
-   so the units are single devices again. A trial outside the committed
-   netlists fingered only the pumped and replica feeds and the ratio groups
-   (MPP, MPN, MR5 to MR1, 246 devices left) and kept MPFD, MPE and MPD as
-   units, and the startup bench converged in all three cases at tt (settle
-   77.6 ns, 3.25% on the 10 us ramp, 388 CPU seconds). It has not run at the
-   other corners or in a whole CI run, so it is not taken yet.
+   mt_bias had 421 devices, 282 of them the 0.5/0.5 um feed units, and each
+   was evaluated at every step. Each feed array is now one device of as many
+   unit fingers (MPP 73, MPN 47, MR5 to MR1 32 to 2, MPFD, MPE and MPD 33
+   each), with the units' own diffusion areas and perimeters summed, so
+   mt_bias has 150 devices. The kit's mismatch sigma falls with the square
+   root of the total area, so an array's draw is as wide as the sum of its
+   units' draws. A short link with the carrier on for most of its time (tt,
+   -25 dBm, 36 bits at 4.976 Gb/s, ``link --corner tt --at rate_mbps=4976``,
+   12,320 time points) took 258 against 425 CPU seconds, and a run of
+   ``ngspice`` with ``rusage all`` on it put 91% of the time in device
+   loads, about 4 Newton iterations an accepted point and one rejected
+   point in four (larger trtol gave fewer points and more iterations, with
+   the same CPU time, and KLU saved 6%).
+
+   A first trial of the whole array set stopped the startup bench's start
+   from zero supply at 35 ns at tt ("timestep too small" in the Vbe/R loop's
+   junction), and a trial that kept MPFD, MPE and MPD as units stopped on
+   the 10 ns ramp at slow_hot (at 19 ns, in the detector's junction). After
+   the start-up transients were shortened, the whole array set converged in
+   every case. The runs of the fingered block, all on the schematic block
+   (``signoff sim signoff/mirrortrim.toml BENCH --corner ...`` and the same
+   on signoff/crossings.toml):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Start-up settle (ns)
+        - bias_ok_settled (%)
+        - done (ns)
+        - Supply change (%)
+      * - tt
+        - 77.55
+        - 3.25
+        - 796.06
+        - 1.26
+      * - slow_cold
+        - 120.08
+        - 3.70
+        - 836.08
+        - 1.51
+      * - slow_hot
+        - 121.42
+        - 4.07
+        - 816.08
+        - 1.86
+      * - fast_cold
+        - 82.39
+        - 3.26
+        - 776.05
+        - 1.21
+      * - tt_wcs_low_cold
+        - 98.02
+        - 2.83
+        -
+        -
+      * - tt_bcs_low_cold
+        - 82.77
+        - 2.63
+        -
+        -
+      * - slow_bcs_low_cold
+        - 108.66
+        - 3.50
+        -
+        -
+      * - fast_wcs_high_cold
+        - 100.36
+        - 3.18
+        -
+        -
+      * - fast_low_hot
+        - 78.54
+        - 1.80
+        -
+        -
+
+   bias_ok rose in 20 of 20 mismatch samples at fast_cold and at
+   fast_wcs_high_cold (ok_x 1.14 to 1.22 V), and the bias loop's phase
+   margin is 55.6, 64.2, 62.2 and 49.1 degrees at the four corners, the
+   same figures as the unit arrays gave.
 
 Trim sweeps read their code back
    With ideal selectors handing the code to the DAC, nothing showed which
