@@ -1357,7 +1357,10 @@ Feed units as fingered devices
    bias_ok rose in 20 of 20 mismatch samples at fast_cold and at
    fast_wcs_high_cold (ok_x 1.14 to 1.22 V), and the bias loop's phase
    margin is 55.6, 64.2, 62.2 and 49.1 degrees at the four corners, the
-   same figures as the unit arrays gave.
+   same figures as the unit arrays gave. The drift script's feed mirror
+   group now names the fingered arrays; ``make drift`` has not been run on
+   the fingered block, and its w and l cases now move an array's whole
+   width rather than each unit's.
 
 Trim sweeps read their code back
    With ideal selectors handing the code to the DAC, nothing showed which
