@@ -472,6 +472,17 @@ against the 1 bit that level 3 loses there (strong_signal row, ``link
 stays at level 3, the lowest level with the fewest errors, and strong_signal
 stays open.
 
+On the hand-drawn core, which keeps 732.9 MHz at slow_cold, the link at
+-15 dBm still loses 2 bits there and none at tt, slow_hot and fast_cold
+(clean-clone CI run of commit c2782ac). Read from that run's link_data.txt,
+the slicer input swings to about +610 mV for a one but settles only 50 to
+110 mV below the decision level for a zero, and the two lost zeros are the
+first after a run of seven ones and the first after three ones. More
+bandwidth in the core did not help, so
+the cause is the slow return of the zero level after an overload, not the
+core's pole; the recovery of the detector's output after a strong carrier is
+the next place to look.
+
 Bias reference, bias_ok and the replica feed's ratio trim
 ---------------------------------------------------------
 
@@ -1244,6 +1255,17 @@ CI time
    ci_time stays open, and a cheaper whole-chain time point (fewer devices in
    mt_bias) is the next step.
 
+   A seventh attempt made the feed arrays fingered devices (below). The
+   clean-clone CI run of commit c2782ac then took 96.3 minutes and 612 CPU
+   minutes, with every link ended: 18 to 29 CPU minutes for each link at
+   622 Mb/s (293 for the 13), 151 for the 80 trim samples. The spec check
+   took 85.6 minutes and the planted faults 10.0 after it. The links at -30
+   and -15 dBm started 43 to 61 minutes in, after the locked trim samples,
+   and the last of them ended the spec check. ci_time stays open. The
+   logic harness's 17 output drivers (kit buffers, 68 devices on lines that
+   stay still once the code is held) are the largest group left after the
+   reference.
+
 Hand-drawn core, first builds
    Reused Tcl variables in one long script (x_gate, y_top, y_out) silently
    moved later wires and labels, and one vdd Metal5 line ran out to the last
@@ -1278,25 +1300,37 @@ Input swap fault against the hand-drawn script
 
 Feed units as fingered devices
    mt_bias had 421 devices, 282 of them the 0.5/0.5 um feed units, and each
-   was evaluated at every step. Each feed array is now one device of as many
-   unit fingers (MPP 73, MPN 47, MR5 to MR1 32 to 2, MPFD, MPE and MPD 33
-   each), with the units' own diffusion areas and perimeters summed, so
-   mt_bias has 150 devices. The kit's mismatch sigma falls with the square
-   root of the total area, so an array's draw is as wide as the sum of its
-   units' draws. A short link with the carrier on for most of its time (tt,
-   -25 dBm, 36 bits at 4.976 Gb/s, ``link --corner tt --at rate_mbps=4976``,
-   12,320 time points) took 258 against 425 CPU seconds, and a run of
-   ``ngspice`` with ``rusage all`` on it put 91% of the time in device
-   loads, about 4 Newton iterations an accepted point and one rejected
-   point in four (larger trtol gave fewer points and more iterations, with
-   the same CPU time, and KLU saved 6%).
+   was evaluated at every step. A short link with the carrier on for most
+   of its time (tt, -25 dBm, 36 bits at 4.976 Gb/s, ``link --corner tt --at
+   rate_mbps=4976``, 12,320 time points) and ``rusage all`` put 91% of its
+   time in device loads, about 4 Newton iterations an accepted point and one
+   rejected point in four. A larger trtol gave fewer points and more
+   iterations for the same CPU time, and KLU saved 6%, so fewer devices was
+   the way.
+
+   Each feed array first became one device of as many unit fingers (MPP 73,
+   MPN 47, MR5 to MR1 32 to 2, MPFD, MPE and MPD 33 each), with the units'
+   own diffusion areas and perimeters summed, leaving mt_bias 150 devices.
+   The short link took 258 against 425 CPU seconds. The kit scales the
+   threshold and mobility draws with the square root of a device's whole
+   area, but it draws the channel length once per device (sigma 2 nm,
+   0.4% of a unit's current) whatever its fingers, where 73 units average it
+   to 0.05%. In the clean-clone CI run of commit c2782ac the feed arrays'
+   current spread therefore came out wider than the units', the offsets
+   before trim spread to -171.4 to 141.5 mV, and trim_other_end missed at
+   slow_cold (38 of 40; samples 37 and 39, ratio codes 12 and 11, 14.49 and
+   12.39 mV at the other end). The pumped and replica feeds and the ratio
+   groups are now devices of 8 unit fingers (MPP eight of them and MPP8 of
+   9, MPN five and MPN5 of 7, MR5 four, MR4 two), which brings the length
+   term to about 5% of the array's sigma. MPFD, MPE and MPD stay whole,
+   since they set pf for both sides alike. mt_bias has 167 devices.
 
    A first trial of the whole array set stopped the startup bench's start
    from zero supply at 35 ns at tt ("timestep too small" in the Vbe/R loop's
    junction), and a trial that kept MPFD, MPE and MPD as units stopped on
-   the 10 ns ramp at slow_hot (at 19 ns, in the detector's junction). After
-   the start-up transients were shortened, the whole array set converged in
-   every case. The runs of the fingered block, all on the schematic block
+   the 10 ns ramp at slow_hot (at 19 ns, in the detector's junction). A
+   later trial of the whole array set, on the present benches, converged in
+   every case. The runs of the whole arrays, all on the schematic block
    (``signoff sim signoff/mirrortrim.toml BENCH --corner ...`` and the same
    on signoff/crossings.toml):
 
@@ -1357,10 +1391,30 @@ Feed units as fingered devices
    bias_ok rose in 20 of 20 mismatch samples at fast_cold and at
    fast_wcs_high_cold (ok_x 1.14 to 1.22 V), and the bias loop's phase
    margin is 55.6, 64.2, 62.2 and 49.1 degrees at the four corners, the
-   same figures as the unit arrays gave. The drift script's feed mirror
-   group now names the fingered arrays; ``make drift`` has not been run on
-   the fingered block, and its w and l cases now move an array's whole
-   width rather than each unit's.
+   same figures as the unit arrays gave.
+
+   With the arrays split into 8-finger devices, the startup bench gives the
+   same settle times within 0.2 ns and the same bias_ok_settled within
+   0.01% at the nine corners, and bias_ok rose in 20 of 20 mismatch samples
+   at fast_cold and at fast_wcs_high_cold (ok_x 1.16 to 1.22 V). In the
+   trim bench 2 of 80 samples (slow_cold 22, slow_hot 4) then stopped on
+   the supply ramp with "timestep too small" in the reference's junction
+   XQ1. A teraohm from every node to ground (rshunt, as in the startup
+   deck) or 1 aF on every node (cshunt) let both run through their
+   calibration on copies of their decks (reltol 1e-4 was slower and was
+   stopped before it ended), so the trim deck carries the rshunt, and all
+   80 samples were run again (``signoff sim signoff/mirrortrim.toml trim --corner slow_cold
+   --samples 40`` and the same at slow_hot). trim_yield and trim_other_end
+   then hold 40 of 40 at both corners, with the worst residual 2.63 and
+   2.43 mV where trimmed and 11.09 and 9.06 mV at the other end, and the
+   offsets before trim span -141.8 to 94.9 and -159.1 to 115.5 mV. The
+   samples that missed with the whole arrays, 37 and 39, hold 11.09 and
+   9.10 mV at slow_cold (ratio codes 14 and 12), and the two that had
+   stalled, slow_cold 22 and slow_hot 4, ended with the rest.
+
+   The drift script's feed mirror group names the new devices. ``make
+   drift`` has not been run on the fingered block, and its w and l cases
+   now move each device's whole width rather than each unit's.
 
 Trim sweeps read their code back
    With ideal selectors handing the code to the DAC, nothing showed which

@@ -209,8 +209,8 @@ core.
      - serious
      - Slicer with four times the tail current, 6.2 kohm loads and short
        mirrors; shown at every threshold setting in the design notes.
-     - strong_signal row (link at -15 dBm, every corner; still 1 bit at
-       slow_cold on the extracted core, listed); overload bench
+     - strong_signal row (link at -15 dBm, every corner; 2 bits at
+       slow_cold on the hand-drawn core, listed); overload bench
    * - A trim made at one end of 0 to 85 C misses 12 mV at the other end in
        17 of 80 samples (worst 31.1 mV).
      - serious
@@ -424,7 +424,9 @@ output are open and are listed in signoff/pending.
      - The core is drawn by hand with the trim nets inside their own
        amplifier columns, short mirror-symmetric fast nets and short unit
        lanes. The trim nets keep 16.2 and 16.3 fF against the plan's 10 fF,
-       which stays open.
+       which stays open. The core keeps 732.9 MHz at slow_cold, but the link
+       at -15 dBm still loses 2 bits there, so strong_signal stays open with
+       the overload recovery as its cause.
      - bandwidth_drawn row (core_bandwidth bench, at least 660 MHz at every
        corner, signoff/mt_core.toml) and strong_signal row (link at -15 dBm)
    * - The layout script had grown a row placer and a trunk router (channel,
@@ -440,8 +442,10 @@ output are open and are listed in signoff/pending.
      - serious
      - Every run prints its own CPU time, the README gives it a bench at a
        time, the crossings take two cores beside the receive chain, and the
-       trim's sweeps and the start-up and calibrate transients are shorter.
-       CI is still over 40 minutes and stays open.
+       trim's sweeps and the start-up and calibrate transients are shorter,
+       and mt_bias's feed arrays are fingered devices. The clean-clone run
+       of commit c2782ac took 96.3 minutes, so CI is still over 40 minutes
+       and stays open.
      - the CPU-time table in the README (``make run-times``)
    * - make demo printed every row on link.bit_errors at the demo's own
        sweep point, so a new user read the -30 and -15 dBm rows as met at

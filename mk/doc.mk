@@ -67,7 +67,7 @@ DEMO_AT = --at pin_dbm=-25 --at rate_mbps=622
 DEMO_FIGURES = bit_errors power_mw latency_ns carrier_step_ps
 
 demo:
-	@echo "make demo: builds what is missing, then runs the link at tt, -25 dBm and 622 Mb/s (about 40 minutes on one core)"
+	@echo "make demo: builds what is missing, then runs the link at tt, -25 dBm and 622 Mb/s (about 25 minutes on one core)"
 	@$(MAKE) --no-print-directory demo-run
 
 demo-run: all $(MATPLOTLIB)

@@ -43,7 +43,7 @@ GROUPS = [
     ("stage 2 loads", [("mt_amp", ["xr2p"], ["xr2n"])]),
     ("detector junctions", [("mt_detector", ["xq1*"], ["xq2*"])]),
     ("detector feed resistors", [("mt_detector", ["xr1"], ["xr2"])]),
-    ("detector feed mirrors", [("mt_bias", ["xmpp"], ["xmpn", "xmr5", "xmr4", "xmr3", "xmr2", "xmr1", "xmr0"])]),
+    ("detector feed mirrors", [("mt_bias", ["xmpp_*", "xmpp8"], ["xmpn_*", "xmpn5", "xmr5_*", "xmr4_*", "xmr3", "xmr2", "xmr1", "xmr0"])]),
     ("DAC units", [("mt_dac", ["xmu5_*"], ["xmu4_*", "xmu3_*", "xmu2_*", "xmu1_*", "xmu0"])]),
     ("slicer pair", [("mt_slicer", ["xm1p"], ["xm1n"])]),
     ("slicer loads", [("mt_slicer", ["xr1p"], ["xr1n"])]),

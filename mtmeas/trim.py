@@ -135,7 +135,9 @@ xlogic rstn_source level1_source level0_source sample_source
 + tie_logic ratio5_logic ratio4_logic ratio3_logic ratio2_logic ratio1_logic ratio0_logic ratio_round_logic
 + mute done vdd_logic 0 mt_logic_harness
 
-.option method=gear reltol=1e-3 itl2=400
+* A teraohm from every node to ground: without it the reference's junction
+* stalled on the supply ramp with "timestep too small" in 2 of 80 samples.
+.option method=gear reltol=1e-3 itl2=400 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

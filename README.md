@@ -28,24 +28,26 @@ mt_cal holds mute and tie high from reset. After bias_ok it settles the chain fo
 
 ## Results
 
-The receive chain has had no complete CI run since the two searches and the hand-drawn core (see the CI time below), so the tables below still give the last complete one. Every figure below comes from one CI run (`.ci/run` on a clean clone of commit bb87a88 with an empty HOME, eight cores), which runs `signoff run` on each configuration. The whole-chain rows simulate the drawn core from its capacitance extraction, with mt_bias, mt_slicer and the input network as schematics (signoff's table calls these runs "on the schematic" because those blocks are not drawn). The model rows come from the real-number model, whose parameters the model bench fits from runs of the whole chain at the same corner. `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one figure. The datasheet (doc/datasheet.rst) lists every figure with its source and run.
+Every figure below comes from one CI run (`.ci/run` on a clean clone of commit c2782ac with an empty HOME, eight cores), which runs `signoff run` on each configuration, except the rows marked with an asterisk. The whole-chain rows simulate the drawn core from its capacitance extraction, with mt_bias, mt_slicer and the input network as schematics (signoff's table calls these runs "on the schematic" because those blocks are not drawn). The model rows come from the real-number model, whose parameters the model bench fits from runs of the whole chain at the same corner. `signoff sim signoff/mirrortrim.toml BENCH --corner CORNER` reruns one figure. The datasheet (doc/datasheet.rst) lists every figure with its source and run.
+
+In that run each feed array of mt_bias was one device of as many fingers, and since the kit draws a device's channel length once whatever its fingers, the arrays' current spread came out wider than the unit devices give. trim_other_end then missed at slow_cold (38 of 40) and the run ended SIGNOFF FAIL for the receive chain. The pumped and replica feeds and the ratio groups are now devices of 8 unit fingers (design notes, Feed units as fingered devices). The circuit is the same at nominal, and the rows that mismatch or the start-up's convergence can move (asterisk) were run again on the split arrays: `signoff sim signoff/mirrortrim.toml trim --corner slow_cold --samples 40` and the same at slow_hot, `dac --corner slow_cold --samples 40` and slow_hot, `bias_ok --corner fast_cold --samples 20`, and `startup` at the four corners, with the same on signoff/crossings.toml at its five.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Bit errors, 32 PRBS7 bits, 622 Mb/s, -25 dBm (0) | 0 | 0 | 0 | 0 | link |
-| Power while receiving (3 mW at tt) | 2.11 mW | | | | link |
-| Slicer-input swing at -25 dBm (at least 100 mV) | 451.9 mV | 316.0 mV | 276.6 mV | 488.6 mV | swing |
-| Envelope-to-slicer bandwidth (at least 600 MHz) | 787.7 MHz | 613.2 MHz | 695.5 MHz | 908.5 MHz | bandwidth |
-| Slicer-input noise, 1 to 622 MHz, from .noise (at most 6 mV) | 1.58 mV | 1.41 mV | 1.66 mV | 1.57 mV | noise |
-| Trim DAC span, smaller side (at least 300 mV) | 394.0 mV | 340.9 mV | 359.8 mV | 433.3 mV | dac |
-| done after reset release (at most 1000 ns) | 756.1 ns | 796.1 ns | 776.1 ns | 736.0 ns | calibrate |
-| Reference settled after the ramp, 10 ns and 10 us (at most 500 ns) | 61.5 ns | 90.2 ns | 81.7 ns | 122.4 ns | startup |
-| Residual after trim within 12 mV (39 of 40) | | 40 of 40, worst 7.48 mV | 40 of 40, worst 6.00 mV | | trim |
-| Offset before trim, 40 samples (reported) | | -93.6 to 89.2 mV | -125.8 to 122.3 mV | | trim |
-| Model swing against the transistors' at -25 dBm (within 10%) | 2.58% | 3.05% | 2.44% | 2.41% | model |
+| Power while receiving (3 mW at tt) | 2.39 mW | | | | link |
+| Slicer-input swing at -25 dBm (at least 100 mV) | 433.0 mV | 372.7 mV | 336.5 mV | 387.6 mV | swing |
+| Envelope-to-slicer bandwidth (at least 600 MHz) | 884.8 MHz | 732.9 MHz | 847.1 MHz | 955.1 MHz | bandwidth |
+| Slicer-input noise, 1 to 622 MHz, from .noise (at most 6 mV) | 2.58 mV | 2.32 mV | 3.14 mV | 2.26 mV | noise |
+| Trim DAC span, smaller side (at least 300 mV) | 411.9 mV | 364.4 mV | 388.2 mV | 426.7 mV | dac |
+| done after reset release (at most 1000 ns) | 796.1 ns | 836.1 ns | 816.1 ns | 776.0 ns | calibrate |
+| Reference settled after the ramp, 10 ns and 10 us (at most 500 ns)* | 77.6 ns | 120.2 ns | 121.4 ns | 82.4 ns | startup |
+| Residual after trim within 12 mV (39 of 40)* | | 40 of 40, worst 2.63 mV | 40 of 40, worst 2.43 mV | | trim |
+| Offset before trim, 40 samples (reported)* | | -141.8 to 94.9 mV | -159.1 to 115.5 mV | | trim |
+| Model swing against the transistors' at -25 dBm (within 10%) | 3.49% | 2.06% | 1.49% | 4.23% | model |
 | Logic testbench failures around the model (0) | 0 | | | | logic |
 | Unknown outputs after reset, RTL and gates (0) | 0 | | | | reset |
-| Routing violations, worst setup and hold slack at slow and fast, 5% derate | 0, 14.38 ns, 0.094 ns | | | | flow |
+| Routing violations, worst setup and hold slack at slow and fast, 5% derate | 0, 14.38 ns, 0.096 ns | | | | flow |
 | Stretch: bit errors at -30 dBm | 0 | 0 | 0 | 0 | link |
 | Stretch: bit errors at 1.244 Gb/s, -25 dBm | 0 | | | | link |
 
@@ -53,17 +55,19 @@ The project adds rows of its own:
 
 | Project row (limit) | tt | slow_cold | slow_hot | fast_cold | Bench |
 | --- | --- | --- | --- | --- | --- |
-| Bit errors at -15 dBm (0), strong_signal | 0 | 1, not met | 0 | 0 | link |
-| Model's error-free sensitivity (-25 dBm or lower), model_sensitivity | -33 dBm | -32 dBm | -30 dBm | -33 dBm | model |
-| DAC span over 40 mismatch samples (each at least 300 mV), dac_span_mismatch | | smallest 316.1 mV | smallest 344.4 mV | | dac |
-| Phase margin of the Vbe/R loop (at least 45 degrees), bias_loop_margin | 57.6 | 66.6 | 65.5 | 49.9 | bias_loop |
-| bias_ok after reset release, 10 ns ramp (at most 200 ns), bias_ok_time | 119.6 ns | 156.2 ns | 139.0 ns | 101.2 ns | calibrate |
-| Worst output when bias_ok rises, 10 ns / 10 us ramp (at most 5%), bias_ok_settled | 0.45 / 20.0%, not met | 0.39 / 16.0%, not met | 0.61 / 14.3%, not met | 0.37 / 23.5%, not met | startup |
-| Trim held at the other end of 0 to 85 C within 12 mV (39 of 40), trim_other_end | | 25 of 40, not met | 24 of 40, not met | | trim |
+| Bit errors at -15 dBm (0), strong_signal | 0 | 2, not met | 0 | 0 | link |
+| Model's error-free sensitivity (-25 dBm or lower), model_sensitivity | -33 dBm | -32 dBm | -31 dBm | -32 dBm | model |
+| DAC span over 40 mismatch samples (each at least 300 mV), dac_span_mismatch* | | smallest 322.4 mV | smallest 359.0 mV | | dac |
+| Phase margin of the Vbe/R loop (at least 45 degrees), bias_loop_margin | 55.6 | 64.2 | 62.2 | 49.1 | bias_loop |
+| Largest change of a bias output from 1.08 to 1.32 V (at most 3%), bias_supply_change | 1.26% | 1.51% | 1.86% | 1.21% | bias_supply |
+| bias_ok high in every one of 20 mismatch samples, bias_ok_mismatch* | | | | 20 of 20 | bias_ok |
+| bias_ok after reset release, 10 ns ramp (at most 200 ns), bias_ok_time | 121.2 ns | 162.5 ns | 153.8 ns | 102.4 ns | calibrate |
+| Worst output when bias_ok rises, 10 ns / 10 us ramp (at most 5%), bias_ok_settled* | 0.90 / 3.25% | 1.09 / 3.70% | 1.50 / 4.07% | 0.67 / 3.26% | startup |
+| Trim held at the other end of 0 to 85 C within 12 mV (39 of 40), trim_other_end* | | 40 of 40, worst 11.09 mV | 40 of 40, worst 9.06 mV | | trim |
 
-Later runs on the hand-drawn core (clean-clone CI run of commit 108b134, whose links did not end) give these rows, each from its run's own log: trim_yield and trim_other_end 40 of 40 at slow_cold and slow_hot (worst 2.57 mV where trimmed, 7.47 and 7.66 mV at the other end), done 776.0 to 836.1 ns and bias_ok 102.4 to 162.6 ns after reset release (calibrate), and bias_ok_settled 3.25 to 4.07% on the 10 us ramp (startup). The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach, and it ended SIGNOFF PASS in that run: done comes 776.1 to 836.0 ns after reset release and bias_ok 100.1 to 155.7 ns after it, and bias_ok on the 10 us ramp rises with every output within 1.32 to 3.50%.
+The crossings configuration (signoff/crossings.toml) holds start-up and calibration at five corners that the locked ones cannot reach, and it ended SIGNOFF PASS in that run: done comes 776.1 to 836.0 ns after reset release and bias_ok 100.1 to 155.7 ns after it, every bias output stays within 1.12 to 2.69% over the supply range, and after the split the reference settles within 78.5 to 108.6 ns and bias_ok rises with every output within 0.43 to 3.50%, and in 20 of 20 mismatch samples at fast_wcs_high_cold.
 
-The drawn core (signoff/mt_core.toml) ended SIGNOFF PASS in the clean-clone CI run of commit 108b134, with zero DRC errors, an LVS match and its planted layout fault caught. It is drawn by hand in layout/mt_core.tcl, its area is 6,975 um2 (75.1 by 92.9 um), and the bandwidth through its extraction is 876.1, 725.7, 839.9 and 946.3 MHz at tt, slow_cold, slow_hot and fast_cold, which meets both the specification's 600 MHz and the project's bandwidth_drawn row of 660 MHz. trim_p and trim_n carry 16.2 and 16.3 fF of wiring against the plan's 10 fF (trim_wiring in signoff/pending). Its picture is doc/mt_core.png, drawn by tools/layout_png.py (`make layout-png`).
+The drawn core (signoff/mt_core.toml) ended SIGNOFF PASS in that run, with zero DRC errors, an LVS match and its planted layout fault caught. It is drawn by hand in layout/mt_core.tcl, its area is 6,975 um2 (75.1 by 92.9 um), and the bandwidth through its extraction is 884.8, 732.9, 847.1 and 955.1 MHz at tt, slow_cold, slow_hot and fast_cold, which meets both the specification's 600 MHz and the project's bandwidth_drawn row of 660 MHz. trim_p and trim_n carry 16.2 and 16.3 fF of wiring against the plan's 10 fF (trim_wiring in signoff/pending). Its picture is doc/mt_core.png, drawn by tools/layout_png.py (`make layout-png`).
 
 The model's sensitivity sweep from -35 to -15 dBm and its calibration over swept offsets are in doc/model_results.rst, with the cases where the model and the transistors disagree. The four planted faults (stage 1's inputs swapped, a slipped capacitor in the input match that moves the model's sensitivity, a load bar on the wrong side of the layout, and a search that keeps a wrong bit) are each caught in that run.
 
@@ -83,7 +87,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 
 | Command | What it does |
 | --- | --- |
-| `make demo` | Netlists the schematics, draws the core, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s. It then prints that run's own figures (bit errors, power, latency and the largest carrier step, read from the run's logs by tools/demo_figures.py) and writes the eye at the slicer input to build/demo/eye_tt.png. signoff sim's own table goes to build/demo.log, because it would show the -30 and -15 dBm rows at -25 dBm. The run takes about 40 minutes on one core, since a link at 622 Mb/s now needs about 39 CPU minutes |
+| `make demo` | Netlists the schematics, draws the core, builds the calibration logic for d_cosim and runs the whole chain at typical: power-up, calibration and 32 bits of PRBS7 at -25 dBm and 622 Mb/s. It then prints that run's own figures (bit errors, power, latency and the largest carrier step, read from the run's logs by tools/demo_figures.py) and writes the eye at the slicer input to build/demo/eye_tt.png. signoff sim's own table goes to build/demo.log, because it would show the -30 and -15 dBm rows at -25 dBm. The run takes about 25 minutes on one core, since a link at 622 Mb/s at tt needs about 24 CPU minutes |
 | `make test` | CI's command: the measurement tests, the RTL test of mt_cal and `signoff run` on every configuration, the crossings beside the receive chain |
 | `make layout` | Runs layout/mt_core.tcl in Magic and writes build/mt_core.gds and the core's schematic netlist |
 | `make layout-png` | Draws doc/mt_core.png from build/mt_core.gds with tools/layout_png.py |
@@ -99,30 +103,33 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Veri
 
 Every run prints its own CPU time. Each deck ends with a shell line that runs tools/cpu_seconds.sh, which writes the ngspice process's CPU time (`Total CPU time (seconds) = ...`) into its run.log, because the ngspice built here reports only elapsed time through `rusage`. Each command bench ends its command.log with `# BENCH bench took W s, C CPU s`. `make run-times SIGNOFF_RUN=DIR` (tools/run_times.py) adds these up for each bench, and it fails on any run whose log gives no CPU time.
 
-CI is over the 40 minutes that the project allows and near the 120 minutes that a CI run may take (ci_time in signoff/pending). In the clean-clone CI run of commit 108b134 (`.ci/run`, empty HOME, eight cores) the four links at -25 dBm were stopped at their 40-minute time-out, the ngspice runs still going at 96 minutes were stopped from outside the run, so the links at -30 and -15 dBm and 10 dac samples gave no value, and the run ended at 111.5 minutes with SIGNOFF FAIL for the receive chain. Its faults check failed too, because the stage1_inputs_swapped patch no longer applies to the hand-drawn layout script. mt_core and the crossings ended SIGNOFF PASS in it. The table lists the runs that had ended at 96 minutes, each from its own log, with the sums that tools/run_times.py makes.
+CI is over the 40 minutes that the project allows and under the 120 minutes that a CI run may take (ci_time in signoff/pending). The clean-clone CI run of commit c2782ac (`.ci/run`, empty HOME, eight cores) took 96.3 minutes, 612 CPU minutes in all: 85.6 minutes for the receive chain's spec check, with the crossings on two cores beside it, and 10.0 minutes for its planted faults after it. The table gives each bench's CPU time from its own run logs, with the sums that tools/run_times.py makes (`make run-times SIGNOFF_RUN=build/signoff`).
 
-| Configuration | Bench | Runs ended | CPU minutes in all | Longest run (CPU minutes) |
+| Configuration | Bench | Runs | CPU minutes in all | Longest run (CPU minutes) |
 | --- | --- | --- | --- | --- |
-| mirrortrim | trim | 80 | 202.7 | 3.2 |
-| crossings | startup | 5 | 48.1 | 10.6 |
-| mirrortrim | model | 4 | 43.3 | 11.3 |
-| mirrortrim | startup | 4 | 38.5 | 9.8 |
-| mirrortrim | swing | 4 | 29.7 | 7.9 |
-| mirrortrim | link | 1 | 19.7 | 19.7 |
-| mirrortrim | flow | 1 | 8.6 | 8.6 |
-| crossings | calibrate | 5 | 7.9 | 1.8 |
-| mirrortrim | calibrate | 4 | 6.8 | 1.8 |
-| mirrortrim | dac | 4 | 2.4 | 0.7 |
-| mirrortrim | logic | 1 | 2.3 | 2.3 |
-| crossings | bias_ok | 20 | 2.2 | 0.2 |
-| mirrortrim | bandwidth | 4 | 0.9 | 0.3 |
-| mt_core | bandwidth | 4 | 0.9 | 0.2 |
-| crossings | bias_supply | 5 | 0.6 | 0.1 |
-| mirrortrim | noise | 4 | 0.6 | 0.2 |
+| mirrortrim | link | 13 | 293.0 | 28.6 |
+| mirrortrim | trim | 80 | 150.6 | 2.7 |
+| mirrortrim | dac | 84 | 42.1 | 0.9 |
+| mirrortrim | model | 4 | 29.6 | 8.0 |
+| crossings | startup | 5 | 27.3 | 5.7 |
+| mirrortrim | startup | 4 | 22.2 | 5.9 |
+| mirrortrim | swing | 4 | 19.0 | 5.2 |
+| mirrortrim | flow | 1 | 8.1 | 8.1 |
+| crossings | calibrate | 5 | 5.2 | 1.1 |
+| mirrortrim | calibrate | 4 | 4.4 | 1.2 |
+| mirrortrim | bias_loop | 4 | 2.8 | 0.9 |
+| mirrortrim | logic | 1 | 2.0 | 2.0 |
+| mirrortrim | bias_ok | 20 | 1.9 | 0.1 |
+| crossings | bias_ok | 20 | 1.6 | 0.1 |
+| crossings | bias_supply | 5 | 0.5 | 0.1 |
+| mirrortrim | bandwidth | 4 | 0.5 | 0.1 |
+| mirrortrim | bias_supply | 4 | 0.5 | 0.1 |
+| mt_core | bandwidth | 4 | 0.4 | 0.1 |
+| mirrortrim | noise | 4 | 0.3 | 0.1 |
 | mirrortrim | reset | 1 | 0.0 | 0.0 |
-| all | | 151 | 415.2 | |
+| all | | 271 | 612.2 | |
 
-The two searches and the cascoded reference made every whole-chain time point cost about three times as much as in the run of commit bb87a88, where a 622 Mb/s link took at most 11.9 minutes. mt_bias now holds 421 devices, 282 of them feed units, and ngspice spends nearly all of each point evaluating devices. The one link that ended (1.244 Gb/s at tt) took 19.7 CPU minutes for 31,654 time points, 37 ms a point, so a link at 622 Mb/s needs about 39 CPU minutes, and the 12 of them about 470 of the run's more than 900 CPU minutes. The crossings run on two cores beside the receive chain. signoff starts the locked rows first, so the links at -30 and -15 dBm start after the 80 trim samples, about 65 minutes in.
+The table leaves out the faults check's runs, whose logs signoff keeps in folders of their own. ngspice spends nearly all of a whole-chain time point evaluating devices, so the time follows the chain's device count. The feed arrays as fingered devices took mt_bias from 421 to 150 devices and a link at 622 Mb/s from about 39 to 18 to 29 CPU minutes. The commit that lands splits the pumped and replica feeds and the ratio groups into 8-finger devices, 167 devices in mt_bias, about 3% more devices in the chain. Its CI time is that of the stop's own clean-clone run, which is not in this file. signoff starts the locked rows first, so the links at -30 and -15 dBm start after the 80 trim samples, 43 to 61 minutes in, and the last of them ends the spec check.
 
 ## Layout of the tree
 
