@@ -1412,6 +1412,18 @@ Feed units as fingered devices
    9.10 mV at slow_cold (ratio codes 14 and 12), and the two that had
    stalled, slow_cold 22 and slow_hot 4, ended with the rest.
 
+   The split arrays' other runs, outside a whole CI run: calibrate,
+   bias_supply, bias_loop, bandwidth and noise at the four corners give the
+   same done times within 0.1 ns, the same supply changes and loop margins,
+   and 883.9, 732.1, 846.3 and 954.1 MHz (0.8 to 0.9 MHz below the whole
+   arrays); calibrate and bias_supply at the five crossings give done 776.1
+   to 836.0 ns and changes of 1.12 to 2.69%. As a check of convergence
+   only, links of 36 bits at 4.976 Gb/s, far past the chain's bandwidth, ran
+   to their end at the four corners and at -30, -25 and -15 dBm (``link
+   --corner CORNER --at rate_mbps=4976``). No link at 622 Mb/s, swing or
+   model run has been made on the split arrays; the stop's own CI run makes
+   them.
+
    The drift script's feed mirror group names the new devices. ``make
    drift`` has not been run on the fingered block, and its w and l cases
    now move each device's whole width rather than each unit's.
