@@ -1420,9 +1420,11 @@ Feed units as fingered devices
    to 836.0 ns and changes of 1.12 to 2.69%. As a check of convergence
    only, links of 36 bits at 4.976 Gb/s, far past the chain's bandwidth, ran
    to their end at the four corners and at -30, -25 and -15 dBm (``link
-   --corner CORNER --at rate_mbps=4976``). No link at 622 Mb/s, swing or
-   model run has been made on the split arrays; the stop's own CI run makes
-   them.
+   --corner CORNER --at rate_mbps=4976``). The link at -25 dBm and 622 Mb/s
+   is error-free at the four corners (2.39 mW at tt), and the swing is
+   433.0, 372.7, 336.5 and 387.6 mV, within 0.05 mV of the whole arrays'.
+   The links at -30 and -15 dBm and at 1.244 Gb/s and the model bench have
+   not been run on the split arrays outside a whole CI run.
 
    The drift script's feed mirror group names the new devices. ``make
    drift`` has not been run on the fingered block, and its w and l cases
