@@ -1403,8 +1403,11 @@ Feed units as fingered devices
    deck) or 1 aF on every node (cshunt) let both run through their
    calibration on copies of their decks (reltol 1e-4 was slower and was
    stopped before it ended), so the trim deck carries the rshunt, and all
-   80 samples were run again (``signoff sim signoff/mirrortrim.toml trim --corner slow_cold
-   --samples 40`` and the same at slow_hot). trim_yield and trim_other_end
+   80 samples were run again (``signoff sim signoff/mirrortrim.toml trim
+   --corner slow_cold --samples 40`` and the same at slow_hot). Of the 78
+   samples that ran both without and with it, every one kept its codes and
+   its residual at the other end, and five moved their own residual by at
+   most 0.02 mV. trim_yield and trim_other_end
    then hold 40 of 40 at both corners, with the worst residual 2.63 and
    2.43 mV where trimmed and 11.09 and 9.06 mV at the other end, and the
    offsets before trim span -141.8 to 94.9 and -159.1 to 115.5 mV. The
